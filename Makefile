@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam noise function startup startup_slow
+
+.PHONY: all typical test pytest signoff trim crossings clean
+
+all: typical
+
+# typical benches and the results table
+typical: build
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/legwin.toml $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/results_table.py build/typical.*.log
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# every configuration, whole; the verdict is the last line of each
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# rewrites spice/trim.spice from a sweep of the eight codes at each corner
+trim:
+	$(PYTHON) scripts/make_trim.py
+
+# the crossings outside CI, one shortest bench each
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+from reducers.table import ReducerError, Table, pick, read_table

@@ -1,0 +1,16 @@
+* legwin: core, inductors and the core's estimated wire loads
+.include inductor.spice
+.include legwin_core_wires.spice
+
+.subckt legwin rfin rfout trim2 trim1 trim0 vdd vss
+xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 vdd vss legwin_core
+xwires rfin rfout in1 gate1 out1 in2 gate2 out2 bank vdd vss legwin_core_wires
+
+* gate peaking, Q = 10 at each gate resonance
+xl3 in1 gate1 inductor l=3n fq=7g
+xl4 in2 gate2 inductor l=2.5n fq=10g
+
+* dual-band output network, Q = 10 at f1 and f3
+xl1 rfout vss inductor l=1.72n fq=2.44g
+xl2 rfout bank inductor l=2.88n fq=3.5g
+.ends legwin

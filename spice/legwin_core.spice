@@ -1,0 +1,25 @@
+* legwin core: both stages, bias reference, coupling and the c2 trim bank
+.include stage1.spice
+.include stage2.spice
+.include reference.spice
+.include trim_bank.spice
+
+.subckt legwin_core rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 vdd vss
+* 6 pF: 5 ohm at 5.25 GHz against the 50 ohm source
+xccin in1 rfin cap_cmim w=63u l=63u
+xstage1 in1 gate1 out1 vbp vdd vss stage1
+* 6 pF: large against the 0.6 pF of stage 2 input
+xccmid out1 in2 cap_cmim w=63u l=63u
+xstage2 in2 gate2 out2 vbp vdd vss stage2
+* 6 pF: 5 ohm at 5.25 GHz in series with the 50 ohm port
+xccout out2 rfout cap_cmim w=63u l=63u
+xreference vbp vdd vss reference
+xbank bank trim2 trim1 trim0 vdd vss trim_bank
+
+* supply decoupling, damped so the package inductance cannot ring with it
+xcdecap1 vdd decap cap_cmim w=58u l=58u
+xcdecap2 vdd decap cap_cmim w=58u l=58u
+xcdecap3 vdd decap cap_cmim w=58u l=58u
+xcdecap4 vdd decap cap_cmim w=58u l=58u
+xrdecap decap vss vss rppd w=10u l=0.5u b=0
+.ends legwin_core
