@@ -1,9 +1,14 @@
 * legwin stage 1: current-reuse inverter with split pmos gate
 .subckt stage1 in gate out vbp vdd vss
 * 140 fingers of 1 um: 5 mA at about 0.64 V, short fingers keep the gate resistance noise low
-xm1 out gate vss vss sg13_lv_nmos w=140u l=0.13u ng=14 rfmode=1
+xm1a out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
+xm1b out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
+xm1c out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
+xm1d out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
 * 50 fingers of the reference's pmos unit: 5 mA mirrored from vbp
-xm2 out pgate vdd vdd sg13_lv_pmos w=135u l=0.13u ng=27 rfmode=1
+xm2a out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1
+xm2b out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1
+xm2c out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1
 * about 400 ohm: sets Rin near 50 ohm with gmT1 about 70 mS
 xr1 in out vss rppd w=2u l=2.85u b=0
 * 2 pF against about 0.35 pF of pmos gate load, so pgate follows in within 1.5 dB
