@@ -1,4 +1,4 @@
 * legwin start-up: vdd ramps from 0 in 100 ns through 1 ohm
-.param ramp_time=100n run_time=3u max_step=1n
+.param supply_start=0 ramp_time=100n run_time=3u max_step=1n
 .include $ROOT/benches/common/startup.spice
 .end

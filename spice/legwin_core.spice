@@ -16,10 +16,12 @@ xccout out2 rfout cap_cmim w=63u l=63u
 xreference vbp vdd vss reference
 xbank bank trim2 trim1 trim0 vdd vss trim_bank
 
-* supply decoupling, damped so the package inductance cannot ring with it
+* supply decoupling, about 20 pF
+* about 3 ohm in series damps the 1 nH supply route against it (q near 2),
+* while keeping the supply node low at rf for the two shared pmos sources
 xcdecap1 vdd decap cap_cmim w=58u l=58u
 xcdecap2 vdd decap cap_cmim w=58u l=58u
 xcdecap3 vdd decap cap_cmim w=58u l=58u
 xcdecap4 vdd decap cap_cmim w=58u l=58u
-xrdecap decap vss vss rppd w=10u l=0.5u b=0
+xrdecap decap vss vss rppd w=40u l=0.5u b=0
 .ends legwin_core

@@ -1,11 +1,12 @@
 * legwin stage 1: current-reuse inverter with split pmos gate
 .subckt stage1 in gate out vbp vdd vss
-* 140 fingers of 1 um: 5 mA at about 0.64 V, short fingers keep the gate resistance noise low
+* four devices of 14 fingers of 2.5 um: 4.9 mA at 0.65 V, about 42 mS
+* one device of the same width had too much gate and substrate resistance noise
 xm1a out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
 xm1b out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
 xm1c out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
 xm1d out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
-* 50 fingers of the reference's pmos unit: 5 mA mirrored from vbp
+* 27 fingers of 5 um, the reference diode's finger: 4.9 mA from vbp, about 28 mS
 xm2a out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1
 xm2b out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1
 xm2c out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1

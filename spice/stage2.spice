@@ -1,11 +1,12 @@
 * legwin stage 2: current-reuse inverter with split pmos gate
 .subckt stage2 in gate out vbp vdd vss
-* 108 fingers of 1 um: denser than stage 1 to cut the load on out1
+* four devices of 12 fingers of 2.25 um: 6.2 mA at 0.71 V, about 43 mS
+* narrower than m1 to keep the load on out1 small
 xm3a out gate vss vss sg13_lv_nmos w=27u l=0.13u ng=12 rfmode=1
 xm3b out gate vss vss sg13_lv_nmos w=27u l=0.13u ng=12 rfmode=1
 xm3c out gate vss vss sg13_lv_nmos w=27u l=0.13u ng=12 rfmode=1
 xm3d out gate vss vss sg13_lv_nmos w=27u l=0.13u ng=12 rfmode=1
-* 64 fingers of the reference's pmos unit: 6.4 mA mirrored from vbp
+* 35 fingers of 5 um, the reference diode's finger: 6.2 mA from vbp, about 35 mS
 xm4a out pgate vdd vdd sg13_lv_pmos w=35u l=0.13u ng=7 rfmode=1
 xm4b out pgate vdd vdd sg13_lv_pmos w=35u l=0.13u ng=7 rfmode=1
 xm4c out pgate vdd vdd sg13_lv_pmos w=35u l=0.13u ng=7 rfmode=1

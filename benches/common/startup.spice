@@ -6,7 +6,7 @@
 xlna rfin rfout trim2 trim1 trim0 vdd 0 legwin
 xharness supply pin trim2 trim1 trim0 0 harness
 * the op sees the full supply, the transient the ramp
-vsupply supply 0 dc {vdd} pwl(0 0 {ramp_time} {vdd})
+vsupply supply 0 dc {vdd} pwl(0 {supply_start} {ramp_time} {vdd})
 rsupply pin vdd 1
 
 rsource rfin 0 50

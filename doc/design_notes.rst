@@ -1,0 +1,123 @@
+Design notes
+============
+
+These notes keep the runs that sizing rests on and each design failure met
+on the way, with its cause and fix. Figures are from the schematic with
+estimated wire loads unless a note says otherwise.
+
+Inverter headroom
+-----------------
+
+The plain self-biased inverter and the split inverter were compared at
+typical and at slow_cold before the stages were sized. The run is
+``scripts/run_block.py CORNER benches/blocks/inverter_headroom.sp``. Both
+inverters have 140 um of NMOS and 130 um of PMOS at L = 0.13 um, with the
+widths scaled with L. The split inverter's PMOS gate is biased from a 1:52
+mirror of 100 uA.
+
+.. list-table:: Inverter current and gmT against L
+   :header-rows: 1
+
+   * - L (um)
+     - plain, tt
+     - plain, slow_cold
+     - split, tt
+     - split, slow_cold
+   * - 0.13
+     - 2.23 mA, 42.9 mS
+     - 0.21 mA, 10.0 mS
+     - 4.80 mA, 68.1 mS
+     - 4.13 mA, 65.1 mS
+   * - 0.18
+     - 3.16 mA, 54.8 mS
+     - 0.57 mA, 20.7 mS
+     - 5.05 mA, 72.1 mS
+     - 4.66 mA, 74.1 mS
+   * - 0.25
+     - 4.22 mA, 67.5 mS
+     - 1.07 mA, 33.0 mS
+     - 5.16 mA, 75.8 mS
+     - 4.92 mA, 81.8 mS
+   * - 0.35
+     - 5.24 mA, 78.9 mS
+     - 1.64 mA, 45.3 mS
+     - 5.20 mA, 78.6 mS
+     - 5.04 mA, 87.7 mS
+   * - 0.5
+     - 6.19 mA, 88.7 mS
+     - 2.25 mA, 57.1 mS
+     - 5.22 mA, 80.6 mS
+     - 5.11 mA, 92.2 mS
+
+At L = 0.13 um the plain inverter keeps 23% of its typical gmT at slow_cold
+and a tenth of its current, so it cannot hold S21 or S11 there. A longer
+channel buys gmT back only with a gate capacitance that S11 at 5.35 GHz cannot
+afford. The split inverter keeps 96% of its gmT at L = 0.13 um, so both stages
+use the split PMOS gate at minimum length.
+
+Failures and fixes
+------------------
+
+S-parameter measures in ngspice
+   A ``meas`` on the complex vectors of an ``.sp`` analysis crashed ngspice 45.
+   The sparam bench writes the S-parameters with ``wrdata`` and the figures are
+   reduced in Python.
+
+Finger count of the kit's MOS models
+   The kit's MOS subcircuits select their layout by ``.if`` on ``ng``, which
+   fails when ``ng`` is an expression. Every device gives ``ng`` as a number.
+
+Noise figure of the first stage
+   The first cut had M1 as a single device and gave NF of 5.26 and 6.04 dB at
+   2.44 and 5.25 GHz, over both limits. A ``.noise`` breakdown put 30% of the
+   output noise in M1's gate resistance and most of the rest in its substrate
+   network, whose resistance in the kit's RF model grows with the finger count
+   over the width. More fingers of the same total width made it worse (NF
+   5.53 dB at 2.44 GHz with 140 fingers). M1 became four parallel devices of 14
+   fingers of 2.5 um, and M2, M3 and M4 were split alike. NF fell to 3.73 and
+   3.92 dB at typical.
+
+Gate peaking after the split
+   Splitting the devices removed much of the gate damping. With L3 of 3 nH and
+   L4 of 2.5 nH, K fell to 0.88 at 6.65 GHz, where the stage 2 gate resonance
+   sat at 6.2 GHz. L4 was cut to 1.2 nH, which puts the stage 2 gate resonance
+   at 8.47 GHz, with L3 kept at 3 nH (6.26 GHz). K is now above 2 at typical.
+   Both gate resonances are above the high band, as required, but lower than
+   the planned 7 and 10 to 12 GHz, because the split devices have a larger
+   Miller-loaded gate capacitance than the plan assumed. Each inductor's Q of
+   10 is taken at the resonance measured as the peak of the gate-to-input
+   transfer in the loaded amplifier.
+
+Output network ratio and loss
+   The ratio L1 = 1.06 L2 of the lumped network put f1 near 2.0 GHz, because
+   the pad, CCout's bottom plate and the switches' off capacitance load rfout.
+   L1 is 0.6 L2 (1.72 and 2.88 nH). The network loses about 2.2 dB at
+   2.44 GHz against 1.3 dB in the plan, which the stages' gain covers.
+
+Trim pin loss
+   Behind the 1 kohm pin drive, an off switch's gate lets its gate-drain
+   capacitance dissipate at 3.5 GHz and filled the notch by 0.3 dB. Each trim
+   pin is decoupled to vss inside the bank.
+
+Slow supply ramp at slow_cold
+   The 1 ms ramp stopped at slow_cold with a time step too small near 0.58 V
+   of supply, on out1, with gear integration and a 100 ns step limit. A run
+   with trapezoidal integration and one with a 10 ns limit both finished and
+   agree within 0.1 mV, and neither shows ringing near that point, so the
+   failure was the integration and not the circuit. The slow ramp bench uses a
+   10 ns limit.
+
+Supply impedance
+   The benches feed the supply through 1 nH and 0.5 ohm, the largest supply
+   impedance that the port table allows. With the decoupling resistor at about
+   13 ohm, S21 at 2.44 GHz was 0.9 dB above and S11 7 dB below their values on
+   an ideal supply. Without any decoupling, K fell from 2.79 to 1.55. The
+   decoupling resistor is now about 3 ohm, which still damps the 1 nH route
+   against the 20 pF of decoupling (Q near 2).
+
+Bias current at slow_cold
+   The reference is a constant-gm loop, so its current follows the mobility and
+   the resistor. The current in the PMOS diode, per finger, falls to 53% of
+   typical at slow_cold, and S21 at 5.25 GHz keeps less than 1 dB of margin
+   there. The trim code at
+   slow_cold is chosen with that row in view.
