@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise function startup startup_slow
+BENCHES := sparam noise function startup startup_slow startup_held
 
 .PHONY: all typical test pytest signoff trim crossings clean
 

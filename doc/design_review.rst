@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first transistor-level
+cut. The first review worked the plan by hand and with small nodal models.
+The second read the plan against the specification. Each fault that held is
+kept below with its fix and the run that covers it. Figures are from the
+schematic with estimated wire loads.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A plain self-biased inverter has no headroom at slow_cold, where
+       Vthn + \|Vthp\| exceeds the 1.08 V supply and gmT falls to a small
+       fraction of typical.
+     - high
+     - Each PMOS gate is AC-coupled to its stage input and biased from vbp
+       of a constant-gm reference with start-up. The simulated plain
+       inverter keeps 23% of its typical gmT at slow_cold, the split one 96%.
+     - Inverter headroom run in the design notes; rows s21, s11 and nf at
+       slow_cold and slow_hot.
+   * - 2
+     - Gate peaking sized on bare Cgs resonates in band, makes the input
+       regenerative near 5.4 GHz and fills the notch.
+     - high
+     - L3 and L4 are set from the Miller-loaded gate capacitance of the
+       loaded amplifier. The gate resonances are at 6.26 and 8.47 GHz, above
+       the high band but below the planned 7 and 10 to 12 GHz (see the design
+       notes).
+     - Rows k_factor, delta and s11_high at every corner, notch at typical.
+   * - 3
+     - Input capacitance at in1 too large for S11 at 5.35 GHz.
+     - high
+     - The split gate lets M2 run at a larger overdrive, so it is 135 um
+       wide instead of 500 to 700 um.
+     - Row s11_high at every corner.
+   * - 4
+     - The gain split misses the typical budget at 5.25 GHz.
+     - high
+     - Stage 2 carries the larger current (6.2 mA against 4.9 mA at
+       typical), with 13.6 mW in all.
+     - Rows s21_high and power.
+   * - 5
+     - The planted trim-bit swap leaves half the codes unchanged and is not
+       caught.
+     - medium
+     - The planted circuit fault leaves the bank's fixed capacitor out. It
+       drops the notch to 0.30 dB at typical.
+     - Fault bank_fixed_cap_missing on the notch row.
+   * - 6
+     - Every node settles from below, so a crossing measure finds nothing and
+       voids settle_ns and power_mw.
+     - medium
+     - settle_ns comes from a time mask over the waveforms, 0 where nothing
+       leaves the band, and power_mw is computed apart.
+     - Reducer tests on monotonic, overshooting, never-outside and
+       oscillating waveforms; row startup.
+   * - 7
+     - The switches' off capacitance narrows the trim span, and an unbiased
+       off drain conducts at large output.
+     - low
+     - Units are sized counting the off capacitance, and each drain is pulled
+       to vdd through about 50 kohm of rppd.
+     - ``make trim`` at every corner (codes 3, 5, 3 and 5). P1dB on the
+       transistors at the ff, 1.08 V, 85 C crossing is not run yet.
+   * - 8
+     - One cubic at in2 cannot give IIP3 in both bands.
+     - medium
+     - A cubic on each stage 2 gate drive, and one transistor two-tone per
+       band beside the model's.
+     - Not built yet. The model bench and rows iip3_low, iip3_high and
+       model_agreement will cover it.
+   * - 9
+     - CI time underestimated.
+     - low
+     - Estimate corrected.
+     - ``.ci/run`` prints its wall time.
+
+Second review
+-------------
+
+Each case was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - A core that never starts passes the start-up and power rows, because
+       settle_ns compares each node only with its own final value. With the
+       start-up injector removed, the 100 ns ramp at slow_cold ended with the
+       core dead at 0.047 mW, inside the power row.
+     - high
+     - The start-up benches write the running .op at full supply, and the
+       reducer compares the final node voltages and supply current with it.
+       Beyond 10 mV or 5% it gives no settle time, so the row fails.
+     - Rows startup_state and startup_supply; reducer tests on a dead core
+       and on a supply mismatch.
+   * - B
+     - The 100 ns ramp starts the reference by itself and hides a weak
+       start-up device. Without the injector the ramp started the core at
+       tt, slow_hot and fast_cold. A 1 ms ramp also started it, at tt and
+       slow_cold, through leakage, so neither ramp proves the start-up
+       device.
+     - high
+     - A 1 ms ramp runs at every corner beside the 100 ns ramp, and a third
+       run holds the reference at zero current at full supply and releases
+       it at t = 0, so only the start-up device can bring the core up.
+     - Rows startup_slow_state, startup_slow_supply, startup_held_state and
+       startup_held_supply at every corner; fault startup_device_missing
+       (caught at three of four corners).
+   * - C
+     - The locked limits are of kind models, so nothing requires the rows to
+       hold after extraction.
+     - high
+     - A configuration of kind analog for the drawn legwin_core, carrying
+       every transistor row, to be agreed with the owner of the locked
+       limits.
+     - Not built yet. Listed as pending until the drawn core passes.
+   * - D
+     - Stability and gain assume an ideal supply. With 1 nH and 0.5 ohm of
+       supply route and no decoupling, K at typical fell from 2.79 to 1.55
+       and S21 at 2.44 GHz rose by 2.1 dB.
+     - medium
+     - The core holds 20 pF of MIM decoupling with about 3 ohm of damping.
+       The port table states 1 nH and 0.5 ohm as the largest supply
+       impedance, and every bench feeds the supply through it.
+     - Rows s21, s11, k_factor and delta at every corner on that supply.
