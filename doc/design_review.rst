@@ -108,7 +108,8 @@ Each case was checked with the shortest run that shows it.
      - high
      - The start-up benches write the running .op at full supply, and the
        reducer compares the final node voltages and supply current with it.
-       Beyond 10 mV or 5% it gives no settle time, so the row fails.
+       Beyond 10 mV or 5% it gives no settle time, so the row fails. The
+       S21 rows at each corner show that this .op is the running state.
      - Rows startup_state and startup_supply; reducer tests on a dead core
        and on a supply mismatch.
    * - B
