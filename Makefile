@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise function startup startup_slow startup_held
 
-.PHONY: all typical test pytest signoff trim crossings clean
+.PHONY: all typical test pytest signoff trim plot clean
 
 all: typical
 
@@ -28,9 +28,9 @@ signoff:
 trim:
 	$(PYTHON) scripts/make_trim.py
 
-# the crossings outside CI, one shortest bench each
-crossings:
-	$(PYTHON) scripts/crossings.py
+# doc/sparam.png from the sparam runs of the last signoff run
+plot:
+	$(PYTHON) scripts/plot_sparam.py build/signoff/legwin/spec/sparam doc/sparam.png
 
 build:
 	mkdir -p build

@@ -30,37 +30,40 @@ gain at 1.08 V and -40 C.
 ## Results
 
 Every figure below is from the schematic of the core with estimated wire
-loads, lumped inductors of Q = 10 and a supply fed through 1 nH and 0.5 ohm.
-The run is `signoff run signoff/legwin.toml` (the whole configuration). The
-typical column is at trim code 3. The worst corner's code is given beside its
-value (slow_cold 5, slow_hot 3, fast_cold 5). Mismatch rows are 30 samples at
-typical with a fixed seed. Nothing has been extracted yet.
+loads, lumped inductors of Q = 10 and a supply fed through 1 nH and 0.5 ohm,
+made by `signoff run signoff/legwin.toml` (the whole configuration). Each
+column heads its corner with the trim code used there. Nothing has been
+extracted yet.
 
-| figure | limit | typical | worst corner |
-|---|---|---|---|
-| S21 at 2.44 GHz | ≥ 10 dB | 18.72 dB | 14.66 dB, slow_cold, code 5 |
-| S21 at 5.25 GHz | ≥ 10 dB | 14.84 dB | 11.08 dB, slow_cold, code 5 |
-| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −13.72 dB | −9.59 dB, slow_cold, code 5 |
-| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −11.32 dB | −8.23 dB, slow_cold, code 5 |
-| NF at 2.44 GHz | ≤ 5 dB | 3.73 dB | 4.50 dB, slow_hot, code 3 |
-| NF at 5.25 GHz | ≤ 5.5 dB | 3.90 dB | 4.69 dB, slow_hot, code 3 |
-| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB, typical | 14.81 dB | typical only |
-| K, 0.1 to 15 GHz | > 1 | 2.49 | 1.93, fast_cold, code 5 |
-| \|delta\|, 0.1 to 15 GHz | < 1 | 0.831 | 0.854, fast_cold, code 5 |
-| power | ≤ 17 mW, typical | 13.60 mW | typical only |
-| band gain of the two-tone transient, lower band | ≥ 10 dB | 14.84 dB | 11.07 dB, slow_cold, code 5 |
-| start-up settling, 100 ns ramp | ≤ 1000 ns | 162.8 ns | 221.0 ns (largest), code 3 or 5 |
-| end state against the running .op, 100 ns ramp, 1 ms ramp, released from zero current | ≤ 10 mV, ≤ 5% | 0.0002 mV, 0.0003% | 0.0005 mV, 0.0003% |
-| S21 at 2.44 GHz, mismatch | ≥ 10 dB | 18.21 to 19.03 dB | typical only |
-| S21 at 5.25 GHz, mismatch | ≥ 10 dB | 14.20 to 15.20 dB | typical only |
-| S11 lower band, mismatch | ≤ −7 dB | −14.38 to −12.76 dB | typical only |
-| S11 upper band, mismatch | ≤ −7 dB | −11.71 to −10.68 dB | typical only |
-| NF at 2.44 GHz, stretch | ≤ 4 dB, typical | 3.73 dB | typical only |
-| band gain balance, stretch | ≤ 2 dB, typical | 3.88 dB, missed | typical only |
+| figure | limit | tt, code 3 | slow_cold, code 5 | slow_hot, code 3 | fast_cold, code 5 |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | ≥ 10 dB | 18.72 dB | 14.66 dB | 15.95 dB | 20.32 dB |
+| S21 at 5.25 GHz | ≥ 10 dB | 14.84 dB | 11.08 dB | 12.39 dB | 16.55 dB |
+| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −13.72 dB | −9.59 dB | −10.38 dB | −18.74 dB |
+| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −11.32 dB | −8.23 dB | −9.29 dB | −13.62 dB |
+| NF at 2.44 GHz | ≤ 5 dB | 3.73 dB | 3.52 dB | 4.50 dB | 3.01 dB |
+| NF at 5.25 GHz | ≤ 5.5 dB | 3.90 dB | 3.72 dB | 4.69 dB | 3.19 dB |
+| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 14.81 dB | 10.80 dB | 13.19 dB | 14.74 dB |
+| K, 0.1 to 15 GHz, lowest | > 1 | 2.49 | 2.87 | 3.00 | 1.93 |
+| \|delta\|, 0.1 to 15 GHz, highest | < 1 | 0.831 | 0.799 | 0.802 | 0.854 |
+| two-tone transient, smaller band gain | ≥ 10 dB | 14.84 dB | 11.07 dB | 12.38 dB | 16.54 dB |
+| power | ≤ 17 mW at tt | 13.60 mW | 6.41 mW | 10.57 mW | 16.41 mW |
+| start-up settling, 100 ns ramp | ≤ 1000 ns | 162.8 ns | 217.1 ns | 221.0 ns | 102.8 ns |
+| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0002 mV, 0.0003% | 0.0004 mV, 0% | 0.0005 mV, 0% | 0.0004 mV, 0.0003% |
+| band gain balance, stretch | ≤ 2 dB at tt | 3.88 dB, missed | 3.58 dB | 3.56 dB | 3.77 dB |
 
-IIP3 in both bands and the model's agreement with the transistors wait for the
-Verilog-A model. The open items are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+![S21 and S11 at each corner](doc/sparam.png)
+
+The plot is made by `make plot` from the sparam runs of the same signoff run.
+The three start-up runs are a 100 ns ramp, a 1 ms ramp, and a release of the
+reference from its zero-current state at full supply. The 30 mismatch samples
+at tt, code 3, with a fixed seed, give S21 of 18.21 to 19.03 dB at 2.44 GHz and
+14.20 to 15.20 dB at 5.25 GHz, and S11 of −14.38 to −12.76 dB and −11.71 to
+−10.68 dB in the two bands. The notch and power rows bind at tt only. Of the
+stretch rows, which gate nothing, NF at 2.44 GHz is met (3.73 dB against
+4 dB at tt) and the gain balance is missed. IIP3 in both bands and the model's agreement with
+the transistors wait for the Verilog-A model. The open items are listed, with
+their reasons, in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -88,6 +91,7 @@ a table in `spice/trim.spice`, keyed by corner and written by `make trim`.
     make          # typical benches, then the results table
     make test     # reducer tests, then signoff run on every configuration in signoff/
     make trim     # sweeps the eight codes at each corner, rewrites spice/trim.spice
+    make plot     # doc/sparam.png from the sparam runs of the last signoff run
 
 `.ci/run` installs the Python requirements and runs `make test`.
 
@@ -105,6 +109,6 @@ items stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 | benches/ | ngspice decks for sparam, noise, function and the three start-up runs; block benches in benches/blocks/ |
 | reducers/ | Python reducers from ngspice output to figures |
 | tests/ | reducer tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| scripts/ | trim sweep, block bench runner, results table |
+| scripts/ | trim sweep, block bench runner, results table, S-parameter plot |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design notes and design review |
