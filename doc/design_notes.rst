@@ -2,8 +2,11 @@ Design notes
 ============
 
 These notes keep the runs that sizing rests on and each design failure met
-on the way, with its cause and fix. Figures are from the schematic with
-estimated wire loads unless a note says otherwise.
+on the way, with its cause and fix. Every figure is from the schematic. The
+amplifier runs are ``signoff sim signoff/legwin.toml BENCH --corner CORNER``
+with the estimated wire loads, and the block runs are
+``scripts/run_block.py CORNER DECK`` on a bench of benches/blocks/. Each note
+names its run and the trim code.
 
 Inverter headroom
 -----------------
@@ -13,7 +16,7 @@ typical and at slow_cold before the stages were sized. The run is
 ``scripts/run_block.py CORNER benches/blocks/inverter_headroom.sp``. Both
 inverters have 140 um of NMOS and 130 um of PMOS at L = 0.13 um, with the
 widths scaled with L. The split inverter's PMOS gate is biased from a 1:52
-mirror of 100 uA.
+mirror of 100 uA. The run holds no C2 bank, so no trim code applies.
 
 .. list-table:: Inverter current and gmT against L
    :header-rows: 1
@@ -59,9 +62,9 @@ Failures and fixes
 ------------------
 
 S-parameter measures in ngspice
-   A ``meas`` on the complex vectors of an ``.sp`` analysis crashed ngspice 45.
-   The sparam bench writes the S-parameters with ``wrdata`` and the figures are
-   reduced in Python.
+   A ``meas`` on the complex vectors of an ``.sp`` analysis crashed ngspice
+   45. The sparam bench writes the S-parameters with ``wrdata`` and the
+   figures are reduced in Python.
 
 Finger count of the kit's MOS models
    The kit's MOS subcircuits select their layout by ``.if`` on ``ng``, which
@@ -69,55 +72,60 @@ Finger count of the kit's MOS models
 
 Noise figure of the first stage
    The first cut had M1 as a single device and gave NF of 5.26 and 6.04 dB at
-   2.44 and 5.25 GHz, over both limits. A ``.noise`` breakdown put 30% of the
-   output noise in M1's gate resistance and most of the rest in its substrate
-   network, whose resistance in the kit's RF model grows with the finger count
-   over the width. More fingers of the same total width made it worse (NF
-   5.53 dB at 2.44 GHz with 140 fingers). M1 became four parallel devices of 14
-   fingers of 2.5 um, and M2, M3 and M4 were split alike. NF fell to 3.73 and
-   3.92 dB at typical.
+   2.44 and 5.25 GHz in the noise run at tt, code 4, over both limits. A
+   ``.noise`` breakdown put 30% of the output noise in M1's gate resistance
+   and most of the rest in its substrate network, whose resistance in the
+   kit's RF model grows with the finger count over the width. More fingers of
+   the same total width made it worse (NF 5.53 dB at 2.44 GHz with 140
+   fingers). M1 became four parallel devices of 14 fingers of 2.5 um, and M2,
+   M3 and M4 were split alike. NF fell to 3.73 and 3.92 dB in the same run.
 
 Gate peaking after the split
    Splitting the devices removed much of the gate damping. With L3 of 3 nH and
-   L4 of 2.5 nH, K fell to 0.88 at 6.65 GHz, where the stage 2 gate resonance
-   sat at 6.2 GHz. L4 was cut to 1.2 nH, which puts the stage 2 gate resonance
-   at 8.47 GHz, with L3 kept at 3 nH (6.26 GHz). K is now above 2 at typical.
-   Both gate resonances are above the high band, as required, but lower than
-   the planned 7 and 10 to 12 GHz, because the split devices have a larger
-   Miller-loaded gate capacitance than the plan assumed. Each inductor's Q of
-   10 is taken at the resonance measured as the peak of the gate-to-input
-   transfer in the loaded amplifier.
+   L4 of 2.5 nH, the sparam run at tt, code 4, gave K of 0.88 at 6.65 GHz,
+   where the stage 2 gate resonance sat at 6.2 GHz. L4 was cut to 1.2 nH,
+   which puts the stage 2 gate resonance at 8.47 GHz, with L3 kept at 3 nH
+   (6.26 GHz). K rose to 2.13 in the same run. Both gate resonances are above
+   the high band, as required, but lower than the planned 7 and 10 to 12 GHz,
+   because the split devices have a larger Miller-loaded gate capacitance than
+   the plan assumed. Each inductor's Q of 10 is taken at the resonance
+   measured as the peak of the gate-to-input transfer in the loaded amplifier.
 
 Output network ratio and loss
    The ratio L1 = 1.06 L2 of the lumped network put f1 near 2.0 GHz, because
    the pad, CCout's bottom plate and the switches' off capacitance load rfout.
-   L1 is 0.6 L2 (1.72 and 2.88 nH). The network loses about 2.2 dB at
-   2.44 GHz against 1.3 dB in the plan, which the stages' gain covers.
+   L1 is 0.6 L2 (1.72 and 2.88 nH). In the output network block run at tt,
+   code 4, the network loses about 2.2 dB at 2.44 GHz against 1.3 dB in the
+   plan, which the stages' gain covers.
 
 Trim pin loss
    Behind the 1 kohm pin drive, an off switch's gate lets its gate-drain
-   capacitance dissipate at 3.5 GHz and filled the notch by 0.3 dB. Each trim
-   pin is decoupled to vss inside the bank.
+   capacitance dissipate at 3.5 GHz and filled the notch by 0.3 dB in the
+   output network block run at tt, code 4. Each trim pin is decoupled to vss
+   inside the bank.
 
 Slow supply ramp at slow_cold
-   The 1 ms ramp stopped at slow_cold with a time step too small near 0.58 V
-   of supply, on out1, with gear integration and a 100 ns step limit. A run
-   with trapezoidal integration and one with a 10 ns limit both finished and
-   agree within 0.1 mV, and neither shows ringing near that point, so the
-   failure was the integration and not the circuit. The slow ramp bench uses a
-   10 ns limit.
+   The startup_slow run at slow_cold, code 4, stopped with a time step too
+   small near 0.58 V of supply, on out1, with gear integration and a 100 ns
+   step limit. A run with trapezoidal integration and one with a 10 ns limit
+   both finished and agree within 0.1 mV, and neither shows ringing near that
+   point, so the failure was the integration and not the circuit. The slow
+   ramp bench uses a 10 ns limit.
 
 Supply impedance
    The benches feed the supply through 1 nH and 0.5 ohm, the largest supply
-   impedance that the port table allows. With the decoupling resistor at about
-   13 ohm, S21 at 2.44 GHz was 0.9 dB above and S11 7 dB below their values on
-   an ideal supply. Without any decoupling, K fell from 2.79 to 1.55. The
-   decoupling resistor is now about 3 ohm, which still damps the 1 nH route
-   against the 20 pF of decoupling (Q near 2).
+   impedance that the port table allows. In the sparam run at tt, code 3, with
+   the decoupling resistor at about 13 ohm, S21 at 2.44 GHz was 0.9 dB above
+   and S11 in the lower band 7.5 dB below their values on an ideal supply.
+   Without any decoupling on the same supply, K was 1.55 against 2.79 on an
+   ideal supply. The decoupling resistor is now about 3 ohm, which still damps
+   the 1 nH route against the 20 pF of decoupling (Q near 2), and S21 at 2.44
+   GHz is within 0.1 dB of its value on an ideal supply. S11 in the lower band
+   is then 6 dB higher than with 13 ohm, at -13.7 dB.
 
 Bias current at slow_cold
-   The reference is a constant-gm loop, so its current follows the mobility and
-   the resistor. The current in the PMOS diode, per finger, falls to 53% of
-   typical at slow_cold, and S21 at 5.25 GHz keeps less than 1 dB of margin
-   there. The trim code at
-   slow_cold is chosen with that row in view.
+   The reference is a constant-gm loop, so its current follows the mobility
+   and the resistor. In the reference block run the PMOS diode current falls
+   from 198 uA at tt to 115 uA at slow_cold (58%). S21 at 5.25 GHz keeps about
+   1.1 dB of margin at slow_cold, code 5, and the trim sweep picks the code
+   there with that row in view.

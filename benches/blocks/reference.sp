@@ -7,10 +7,10 @@
 
 * stage pmos stand-ins behind 10 kohm bias resistors
 .subckt stage_load vbp vdd drain2 drain4
-xrb1 vbp pgate1 0 rppd w=0.5u l=19.2u b=0
-xrb2 vbp pgate2 0 rppd w=0.5u l=19.2u b=0
-xm2 drain2 pgate1 vdd vdd sg13_lv_pmos w=125u l=0.13u ng=50 rfmode=1
-xm4 drain4 pgate2 vdd vdd sg13_lv_pmos w=162.5u l=0.13u ng=65 rfmode=1
+xrb1 vbp pgate1 0 rppd w=0.5u l=19u b=0
+xrb2 vbp pgate2 0 rppd w=0.5u l=19u b=0
+xm2 drain2 pgate1 vdd vdd sg13_lv_pmos w=135u l=0.13u ng=27 rfmode=1
+xm4 drain4 pgate2 vdd vdd sg13_lv_pmos w=175u l=0.13u ng=35 rfmode=1
 .ends
 
 * ramped supply through 1 ohm
@@ -49,7 +49,7 @@ set failures = 0
 * operating point
 op
 let vbp_v = v(vbp)
-let diode_finger_ua = 1e6 * @n.xreference.xmpd.nsg13_lv_pmos[ids] / 2
+let diode_finger_ua = 1e6 * @n.xreference.xmpd.nsg13_lv_pmos[ids]
 let m2_ma = 1e3 * i(vhold2)
 let m4_ma = 1e3 * i(vhold4)
 let m2_gm_ms = 1e3 * @n.xload.xm2.nsg13_lv_pmos[gm]
