@@ -58,6 +58,41 @@ channel buys gmT back only with a gate capacitance that S11 at 5.35 GHz cannot
 afford. The split inverter keeps 96% of its gmT at L = 0.13 um, so both stages
 use the split PMOS gate at minimum length.
 
+Gate peaking
+------------
+
+L3 and L4 follow equations 7 and 8 of "A Concurrent Dual-Band Inverter-Based
+Low Noise Amplifier (LNA) for WLAN Applications" (section 2.1), with the
+gate capacitance of the loaded amplifier in place of the bare Cgs. That
+capacitance is read from the peak of the gate-to-input transfer in an AC run
+of the whole amplifier at tt, code 3, with its ports, wire loads and next
+stage.
+
+.. list-table:: Gate resonances
+   :header-rows: 1
+
+   * - inductor
+     - value
+     - loaded gate capacitance
+     - resonance
+   * - L3 (gate1)
+     - 3.25 nH
+     - 0.214 pF
+     - 6.04 GHz
+   * - L4 (gate2)
+     - 1.5 nH
+     - 0.281 pF
+     - 7.75 GHz
+
+Both resonances are above the high band. Each inductor's series resistance
+gives Q = 10 at its resonance. The planned 7 and 10 GHz (L3 of 2.5 nH, L4 of
+0.85 nH) were tried in the sparam run at every corner. Against 3 and 1.2 nH
+they cost 0.9 dB of S21 at 5.25 GHz at slow_cold, leaving 0.2 dB of margin,
+and S11 in the upper band rose to -7.06 dB there. Lower resonances help the
+weak slow_cold rows. L3 of 3.5 nH (5.8 GHz) gave the most, but it leaves
+little room above 5.35 GHz for the gate capacitance that extraction will add,
+so L3 is 3.25 nH, with L4 at 1.5 nH.
+
 Failures and fixes
 ------------------
 
@@ -85,11 +120,8 @@ Gate peaking after the split
    L4 of 2.5 nH, the sparam run at tt, code 4, gave K of 0.88 at 6.65 GHz,
    where the stage 2 gate resonance sat at 6.2 GHz. L4 was cut to 1.2 nH,
    which puts the stage 2 gate resonance at 8.47 GHz, with L3 kept at 3 nH
-   (6.26 GHz). K rose to 2.13 in the same run. Both gate resonances are above
-   the high band, as required, but lower than the planned 7 and 10 to 12 GHz,
-   because the split devices have a larger Miller-loaded gate capacitance than
-   the plan assumed. Each inductor's Q of 10 is taken at the resonance
-   measured as the peak of the gate-to-input transfer in the loaded amplifier.
+   (6.26 GHz). K rose to 2.13 in the same run. The resonances were later moved
+   to 6.04 and 7.75 GHz, as given above, with K above 1.9 at every corner.
 
 Output network ratio and loss
    The ratio L1 = 1.06 L2 of the lumped network put f1 near 2.0 GHz, because
@@ -115,17 +147,18 @@ Slow supply ramp at slow_cold
 Supply impedance
    The benches feed the supply through 1 nH and 0.5 ohm, the largest supply
    impedance that the port table allows. In the sparam run at tt, code 3, with
-   the decoupling resistor at about 13 ohm, S21 at 2.44 GHz was 0.9 dB above
-   and S11 in the lower band 7.5 dB below their values on an ideal supply.
-   Without any decoupling on the same supply, K was 1.55 against 2.79 on an
-   ideal supply. The decoupling resistor is now about 3 ohm, which still damps
-   the 1 nH route against the 20 pF of decoupling (Q near 2), and S21 at 2.44
-   GHz is within 0.1 dB of its value on an ideal supply. S11 in the lower band
-   is then 6 dB higher than with 13 ohm, at -13.7 dB.
+   L3 of 3 nH and L4 of 1.2 nH and the decoupling resistor at about 13 ohm,
+   S21 at 2.44 GHz was 0.9 dB above and S11 in the lower band 7.5 dB below
+   their values on an ideal supply. Without any decoupling on the same supply,
+   K was 1.55 against 2.79 on an ideal supply. The decoupling resistor is now
+   about 3 ohm, which still damps the 1 nH route against the 20 pF of
+   decoupling (Q near 2), and S21 at 2.44 GHz is within 0.1 dB of its value on
+   an ideal supply. S11 in the lower band is then 6 dB higher than with 13
+   ohm, at -13.7 dB.
 
 Bias current at slow_cold
    The reference is a constant-gm loop, so its current follows the mobility
    and the resistor. In the reference block run the PMOS diode current falls
-   from 198 uA at tt to 115 uA at slow_cold (58%). S21 at 5.25 GHz keeps about
-   1.1 dB of margin at slow_cold, code 5, and the trim sweep picks the code
-   there with that row in view.
+   from 198 uA at tt to 115 uA at slow_cold (58%). S21 at 5.25 GHz keeps 1.6 dB
+   of margin at slow_cold, code 4, in the whole signoff run, and the trim
+   sweep picks the code there with that row in view.

@@ -34,9 +34,9 @@ First review
        regenerative near 5.4 GHz and fills the notch.
      - high
      - L3 and L4 are set from the Miller-loaded gate capacitance of the
-       loaded amplifier. The gate resonances are at 6.26 and 8.47 GHz, above
-       the high band but below the planned 7 and 10 to 12 GHz (see the design
-       notes).
+       loaded amplifier. The gate resonances are at 6.04 and 7.75 GHz, above
+       the high band but below the planned 7 and 10 to 12 GHz, which cost
+       S21 and S11 margin at slow_cold (see the design notes).
      - Rows k_factor, delta and s11_high at every corner, notch at typical.
    * - 3
      - Input capacitance at in1 too large for S11 at 5.35 GHz.
@@ -55,7 +55,7 @@ First review
        caught.
      - medium
      - The planted circuit fault leaves the bank's fixed capacitor out. It
-       drops the notch to 0.30 dB at typical.
+       drops the notch to 0.16 dB at typical.
      - Fault bank_fixed_cap_missing on the notch row.
    * - 6
      - Every node settles from below, so a crossing measure finds nothing and
@@ -71,7 +71,7 @@ First review
      - low
      - Units are sized counting the off capacitance, and each drain is pulled
        to vdd through about 50 kohm of rppd.
-     - ``make trim`` at every corner (codes 3, 5, 3 and 5). P1dB on the
+     - ``make trim`` at every corner (codes 3, 4, 3 and 5). P1dB on the
        transistors at the ff, 1.08 V, 85 C crossing is not run yet.
    * - 8
      - One cubic at in2 cannot give IIP3 in both bands.

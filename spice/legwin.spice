@@ -7,8 +7,8 @@ xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 vdd vss le
 xwires rfin rfout in1 gate1 out1 in2 gate2 out2 bank vdd vss legwin_core_wires
 
 * gate peaking, Q = 10 at each gate resonance
-xl3 in1 gate1 inductor l=3n fq=6.26g
-xl4 in2 gate2 inductor l=1.2n fq=8.47g
+xl3 in1 gate1 inductor l=3.25n fq=6.04g
+xl4 in2 gate2 inductor l=1.5n fq=7.75g
 
 * dual-band output network, Q = 10 at f1 and f3
 xl1 rfout vss inductor l=1.72n fq=2.44g

@@ -35,32 +35,32 @@ made by `signoff run signoff/legwin.toml` (the whole configuration). Each
 column heads its corner with the trim code used there. Nothing has been
 extracted yet.
 
-| figure | limit | tt, code 3 | slow_cold, code 5 | slow_hot, code 3 | fast_cold, code 5 |
+| figure | limit | tt, code 3 | slow_cold, code 4 | slow_hot, code 3 | fast_cold, code 5 |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | ≥ 10 dB | 18.72 dB | 14.66 dB | 15.95 dB | 20.32 dB |
-| S21 at 5.25 GHz | ≥ 10 dB | 14.84 dB | 11.08 dB | 12.39 dB | 16.55 dB |
-| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −13.72 dB | −9.59 dB | −10.38 dB | −18.74 dB |
-| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −11.32 dB | −8.23 dB | −9.29 dB | −13.62 dB |
-| NF at 2.44 GHz | ≤ 5 dB | 3.73 dB | 3.52 dB | 4.50 dB | 3.01 dB |
-| NF at 5.25 GHz | ≤ 5.5 dB | 3.90 dB | 3.72 dB | 4.69 dB | 3.19 dB |
-| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 14.81 dB | 10.80 dB | 13.19 dB | 14.74 dB |
-| K, 0.1 to 15 GHz, lowest | > 1 | 2.49 | 2.87 | 3.00 | 1.93 |
+| S21 at 2.44 GHz | ≥ 10 dB | 18.86 dB | 15.04 dB | 16.09 dB | 20.48 dB |
+| S21 at 5.25 GHz | ≥ 10 dB | 15.45 dB | 11.59 dB | 13.00 dB | 17.14 dB |
+| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −13.89 dB | −9.57 dB | −10.50 dB | −19.04 dB |
+| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −12.05 dB | −8.90 dB | −9.99 dB | −14.30 dB |
+| NF at 2.44 GHz | ≤ 5 dB | 3.72 dB | 3.50 dB | 4.49 dB | 3.01 dB |
+| NF at 5.25 GHz | ≤ 5.5 dB | 3.85 dB | 3.63 dB | 4.59 dB | 3.16 dB |
+| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 14.70 dB | 12.07 dB | 13.07 dB | 14.63 dB |
+| K, 0.1 to 15 GHz, lowest | > 1 | 2.26 | 2.66 | 2.74 | 1.91 |
 | \|delta\|, 0.1 to 15 GHz, highest | < 1 | 0.831 | 0.799 | 0.802 | 0.854 |
-| two-tone transient, smaller band gain | ≥ 10 dB | 14.84 dB | 11.07 dB | 12.38 dB | 16.54 dB |
-| power | ≤ 17 mW at tt | 13.60 mW | 6.41 mW | 10.57 mW | 16.41 mW |
-| start-up settling, 100 ns ramp | ≤ 1000 ns | 162.8 ns | 217.1 ns | 221.0 ns | 102.8 ns |
-| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0002 mV, 0.0003% | 0.0004 mV, 0% | 0.0005 mV, 0% | 0.0004 mV, 0.0003% |
-| band gain balance, stretch | ≤ 2 dB at tt | 3.88 dB, missed | 3.58 dB | 3.56 dB | 3.77 dB |
+| two-tone transient, smaller band gain | ≥ 10 dB | 15.45 dB | 11.59 dB | 13.00 dB | 17.14 dB |
+| power | ≤ 17 mW at tt | 13.60 mW | 6.39 mW | 10.57 mW | 16.41 mW |
+| start-up settling, 100 ns ramp | ≤ 1000 ns | 162.7 ns | 217.2 ns | 221.1 ns | 102.7 ns |
+| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0002 mV, 0.0003% | 0.0005 mV, 0% | 0.0005 mV, 0% | 0.0004 mV, 0.0003% |
+| band gain balance, stretch | ≤ 2 dB at tt | 3.42 dB, missed | 3.45 dB | 3.09 dB | 3.33 dB |
 
 ![S21 and S11 at each corner](doc/sparam.png)
 
 The plot is made by `make plot` from the sparam runs of the same signoff run.
 The three start-up runs are a 100 ns ramp, a 1 ms ramp, and a release of the
 reference from its zero-current state at full supply. The 30 mismatch samples
-at tt, code 3, with a fixed seed, give S21 of 18.21 to 19.03 dB at 2.44 GHz and
-14.20 to 15.20 dB at 5.25 GHz, and S11 of −14.38 to −12.76 dB and −11.71 to
-−10.68 dB in the two bands. The notch and power rows bind at tt only. Of the
-stretch rows, which gate nothing, NF at 2.44 GHz is met (3.73 dB against
+at tt, code 3, with a fixed seed, give S21 of 18.35 to 19.17 dB at 2.44 GHz and
+14.80 to 15.80 dB at 5.25 GHz, and S11 of −14.57 to −12.90 dB and −12.46 to
+−11.41 dBin the two bands. The notch and power rows bind at tt only. Of the
+stretch rows, which gate nothing, NF at 2.44 GHz is met (3.72 dB against
 4 dB at tt) and the gain balance is missed. IIP3 in both bands and the model's agreement with
 the transistors wait for the Verilog-A model. The open items are listed, with
 their reasons, in `signoff/pending`, which CI prints.
@@ -82,7 +82,7 @@ a table in `spice/trim.spice`, keyed by corner and written by `make trim`.
 | corner | process | supply | temperature | trim code |
 |---|---|---|---|---|
 | tt | tt | 1.2 V | 27 C | 3 |
-| slow_cold | ss, passives wcs | 1.08 V | −40 C | 5 |
+| slow_cold | ss, passives wcs | 1.08 V | −40 C | 4 |
 | slow_hot | ss, passives wcs | 1.08 V | 85 C | 3 |
 | fast_cold | ff, passives bcs | 1.32 V | −40 C | 5 |
 
