@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise function startup startup_slow startup_held
 
-.PHONY: all typical test pytest signoff trim plot clean
+.PHONY: all typical test pytest signoff trim plot cases clean
 
 all: typical
 
@@ -31,6 +31,15 @@ trim:
 # doc/sparam.png from the sparam runs of the last signoff run
 plot:
 	$(PYTHON) scripts/plot_sparam.py build/signoff/legwin/spec/sparam doc/sparam.png
+
+# the reader's ngspice layout cases, first rows of each file
+cases: build
+	mkdir -p build/cases
+	cp tests/cases/ngspice_layout.sp build/cases/
+	cd build/cases && ngspice -b ngspice_layout.sp > ngspice_layout.log 2>&1
+	head -n 4 build/cases/ngspice_sparam.dat > tests/cases/ngspice_sparam.dat
+	head -n 3 build/cases/ngspice_noise.dat > tests/cases/ngspice_noise.dat
+	head -n 4 build/cases/ngspice_function.dat > tests/cases/ngspice_function.dat
 
 build:
 	mkdir -p build

@@ -58,6 +58,34 @@ channel buys gmT back only with a gate capacitance that S11 at 5.35 GHz cannot
 afford. The split inverter keeps 96% of its gmT at L = 0.13 um, so both stages
 use the split PMOS gate at minimum length.
 
+Bias
+----
+
+The loaded amplifier run (``scripts/run_block.py tt benches/blocks/amplifier.sp``)
+gives the stage bias at tt, code 3.
+
+.. list-table:: Stage bias at tt
+   :header-rows: 1
+
+   * - stage
+     - current
+     - input and output level
+     - NMOS gm
+     - PMOS gm
+   * - 1
+     - 4.93 mA
+     - 0.648 V
+     - 41.9 mS
+     - 27.5 mS
+   * - 2
+     - 6.19 mA
+     - 0.710 V
+     - 43.4 mS
+     - 34.6 mS
+
+vbp is 0.446 V. Stage 2 carries the larger current, so the gain at 5.25 GHz
+into the 50 ohm load holds up.
+
 Gate peaking
 ------------
 
@@ -65,8 +93,8 @@ L3 and L4 follow equations 7 and 8 of "A Concurrent Dual-Band Inverter-Based
 Low Noise Amplifier (LNA) for WLAN Applications" (section 2.1), with the
 gate capacitance of the loaded amplifier in place of the bare Cgs. That
 capacitance is read from the peak of the gate-to-input transfer in an AC run
-of the whole amplifier at tt, code 3, with its ports, wire loads and next
-stage.
+of the whole amplifier with its ports, wire loads and next stage, in the
+same loaded amplifier run at tt, code 3.
 
 .. list-table:: Gate resonances
    :header-rows: 1
@@ -77,7 +105,7 @@ stage.
      - resonance
    * - L3 (gate1)
      - 3.25 nH
-     - 0.214 pF
+     - 0.213 pF
      - 6.04 GHz
    * - L4 (gate2)
      - 1.5 nH
@@ -86,12 +114,12 @@ stage.
 
 Both resonances are above the high band. Each inductor's series resistance
 gives Q = 10 at its resonance. The planned 7 and 10 GHz (L3 of 2.5 nH, L4 of
-0.85 nH) were tried in the sparam run at every corner. Against 3 and 1.2 nH
-they cost 0.9 dB of S21 at 5.25 GHz at slow_cold, leaving 0.2 dB of margin,
-and S11 in the upper band rose to -7.06 dB there. Lower resonances help the
-weak slow_cold rows. L3 of 3.5 nH (5.8 GHz) gave the most, but it leaves
-little room above 5.35 GHz for the gate capacitance that extraction will add,
-so L3 is 3.25 nH, with L4 at 1.5 nH.
+0.85 nH) were tried in the sparam run at tt, slow_cold and fast_cold (codes 3,
+5 and 5). Against 3 and 1.2 nH they cost 0.9 dB of S21 at 5.25 GHz at
+slow_cold, leaving 0.2 dB of margin, and S11 in the upper band rose to -7.06
+dB there. Lower resonances help the weak slow_cold rows. L3 of 3.5 nH (5.8
+GHz) gave the most, but it leaves little room above 5.35 GHz for the gate
+capacitance that extraction will add, so L3 is 3.25 nH, with L4 at 1.5 nH.
 
 Failures and fixes
 ------------------
@@ -158,7 +186,21 @@ Supply impedance
 
 Bias current at slow_cold
    The reference is a constant-gm loop, so its current follows the mobility
-   and the resistor. In the reference block run the PMOS diode current falls
-   from 198 uA at tt to 115 uA at slow_cold (58%). S21 at 5.25 GHz keeps 1.6 dB
-   of margin at slow_cold, code 4, in the whole signoff run, and the trim
-   sweep picks the code there with that row in view.
+   and the resistor. In the reference block run, which has no bank, the PMOS
+   diode current falls from 198 uA at tt to 115 uA at slow_cold (58%). S21 at
+   5.25 GHz keeps 1.6 dB of margin at slow_cold, code 4, in the whole signoff
+   run, and the trim sweep picks the code there with that row in view.
+
+Trim choice
+   The first trim sweep chose the code with the largest worst margin over
+   every sparam row. The delta row had the smallest margin at every code, so
+   every corner tied and took code 3. K and delta move by less than
+   0.001 over the eight codes, so the sweep now weighs only the rows that the
+   bank moves (S21 in both bands, the notch and S11 in both bands), with the
+   notch counted at every corner.
+
+Reference bench readout
+   The reference block bench printed half the diode current as the current
+   per finger, although the diode has one finger of 5 um, so it showed 99 uA
+   where 198 uA flows. It now prints the whole diode current, and its stage
+   stand-ins follow the split stage sizes.

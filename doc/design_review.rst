@@ -5,7 +5,7 @@ The plan was reviewed twice before and during the first transistor-level
 cut. The first review worked the plan by hand and with small nodal models.
 The second read the plan against the specification. Each fault that held is
 kept below with its fix and the run that covers it. Figures are from the
-schematic with estimated wire loads.
+schematic with estimated wire loads, and each names its run and trim code.
 
 First review
 ------------
@@ -25,8 +25,9 @@ First review
        fraction of typical.
      - high
      - Each PMOS gate is AC-coupled to its stage input and biased from vbp
-       of a constant-gm reference with start-up. The simulated plain
-       inverter keeps 23% of its typical gmT at slow_cold, the split one 96%.
+       of a constant-gm reference with start-up. In the inverter headroom
+       block run (no bank) the plain inverter keeps 23% of its typical gmT
+       at slow_cold, the split one 96%.
      - Inverter headroom run in the design notes; rows s21, s11 and nf at
        slow_cold and slow_hot.
    * - 2
@@ -34,7 +35,8 @@ First review
        regenerative near 5.4 GHz and fills the notch.
      - high
      - L3 and L4 are set from the Miller-loaded gate capacitance of the
-       loaded amplifier. The gate resonances are at 6.04 and 7.75 GHz, above
+       loaded amplifier. The gate resonances are at 6.04 and 7.75 GHz in the
+       loaded amplifier block run at tt, code 3, above
        the high band but below the planned 7 and 10 to 12 GHz, which cost
        S21 and S11 margin at slow_cold (see the design notes).
      - Rows k_factor, delta and s11_high at every corner, notch at typical.
@@ -47,15 +49,17 @@ First review
    * - 4
      - The gain split misses the typical budget at 5.25 GHz.
      - high
-     - Stage 2 carries the larger current (6.2 mA against 4.9 mA at
-       typical), with 13.6 mW in all.
+     - Stage 2 carries the larger current (6.2 mA against 4.9 mA in the
+       loaded amplifier block run at tt, code 3). The whole signoff run gives
+       13.6 mW at tt.
      - Rows s21_high and power.
    * - 5
      - The planted trim-bit swap leaves half the codes unchanged and is not
        caught.
      - medium
      - The planted circuit fault leaves the bank's fixed capacitor out. It
-       drops the notch to 0.16 dB at typical.
+       drops the notch to 0.16 dB at tt, code 3, in the signoff run's fault
+       check.
      - Fault bank_fixed_cap_missing on the notch row.
    * - 6
      - Every node settles from below, so a crossing measure finds nothing and
@@ -102,9 +106,9 @@ Each case was checked with the shortest run that shows it.
      - Covered by
    * - A
      - A core that never starts passes the start-up and power rows, because
-       settle_ns compares each node only with its own final value. With the
-       start-up injector removed, the 100 ns ramp at slow_cold ended with the
-       core dead at 0.047 mW, inside the power row.
+       settle_ns compares each node only with its own final value. In the
+       startup run at slow_cold, code 5, on a copy with the start-up injector
+       removed, the core ended dead at 0.047 mW, inside the power row.
      - high
      - The start-up benches write the running .op at full supply, and the
        reducer compares the final node voltages and supply current with it.
@@ -114,10 +118,10 @@ Each case was checked with the shortest run that shows it.
        and on a supply mismatch.
    * - B
      - The 100 ns ramp starts the reference by itself and hides a weak
-       start-up device. Without the injector the ramp started the core at
-       tt, slow_hot and fast_cold. A 1 ms ramp also started it, at tt and
-       slow_cold, through leakage, so neither ramp proves the start-up
-       device.
+       start-up device. On a copy without the injector, the startup run
+       started the core at tt, slow_hot and fast_cold (codes 3, 3 and 5). The
+       startup_slow run also started it, at tt and slow_cold (codes 3 and 5),
+       through leakage, so neither ramp proves the start-up device.
      - high
      - A 1 ms ramp runs at every corner beside the 100 ns ramp, and a third
        run holds the reference at zero current at full supply and releases
@@ -134,9 +138,10 @@ Each case was checked with the shortest run that shows it.
        limits.
      - Not built yet. Listed as pending until the drawn core passes.
    * - D
-     - Stability and gain assume an ideal supply. With 1 nH and 0.5 ohm of
-       supply route and no decoupling, K at typical fell from 2.79 to 1.55
-       and S21 at 2.44 GHz rose by 2.1 dB.
+     - Stability and gain assume an ideal supply. In the sparam run at tt,
+       code 3, with L3 of 3 nH and L4 of 1.2 nH, 1 nH and 0.5 ohm of supply
+       route and no decoupling gave K of 1.55 against 2.79 on an ideal
+       supply, and S21 at 2.44 GHz 2.1 dB higher.
      - medium
      - The core holds 20 pF of MIM decoupling with about 3 ohm of damping.
        The port table states 1 nH and 0.5 ohm as the largest supply

@@ -8,7 +8,7 @@ from reducers.table import ReducerError, pick, read_table
 CASES = pathlib.Path(__file__).parent / "cases"
 
 
-# files written by ngspice 45
+# first rows written by ngspice 45 from tests/cases/ngspice_layout.sp (make cases)
 
 def test_ngspice_sparam_layout():
     table = read_table(CASES / "ngspice_sparam.dat", "frequency")
@@ -21,10 +21,10 @@ def test_ngspice_sparam_layout():
 def test_ngspice_real_columns():
     table = read_table(CASES / "ngspice_function.dat", "time")
     assert list(table.columns) == ["time", "v_out", "v_source"]
-    assert table.real("v_out")[1] == pytest.approx(7.62668942e-05)
-    assert table.real("v_source")[1] == pytest.approx(1.52533788e-04)
+    assert table.real("v_out")[1] == pytest.approx(1.53309721e-08)
+    assert table.real("v_source")[1] == pytest.approx(3.06619443e-08)
     noise = read_table(CASES / "ngspice_noise.dat", "frequency")
-    assert noise.real("inoise_spectrum") == pytest.approx([9.10386350e-10] * 2)
+    assert noise.real("inoise_spectrum") == pytest.approx([1.28748072e-09] * 2)
 
 
 def test_complex_parts_in_order(wrdata):

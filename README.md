@@ -92,6 +92,7 @@ a table in `spice/trim.spice`, keyed by corner and written by `make trim`.
     make test     # reducer tests, then signoff run on every configuration in signoff/
     make trim     # sweeps the eight codes at each corner, rewrites spice/trim.spice
     make plot     # doc/sparam.png from the sparam runs of the last signoff run
+    make cases    # rewrites the ngspice layout cases of the reducer tests
 
 `.ci/run` installs the Python requirements and runs `make test`.
 
