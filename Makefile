@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise function startup startup_slow startup_held
 
-.PHONY: all typical test pytest signoff trim plot cases clean
+.PHONY: all typical test pytest gds rules signoff trim finger crossings plot png cases clean
 
 all: typical
 
@@ -13,10 +13,19 @@ typical: build
 	done
 	$(PYTHON) scripts/results_table.py build/typical.*.log
 
-test: pytest signoff
+test: pytest gds rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# the drawn core from its layout scripts, rebuilt every time
+gds:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/legwin_core.py -rd output=build/gds/legwin_core.gds
+
+# own LU.b and wide-line spacing measures on the drawn core
+rules:
+	$(PYTHON) scripts/kit_rules.py build/gds/legwin_core.gds legwin_core
 
 # every configuration, whole; the verdict is the last line of each
 signoff:
@@ -26,11 +35,23 @@ signoff:
 
 # rewrites spice/trim.spice from a sweep of the eight codes at each corner
 trim:
-	$(PYTHON) scripts/make_trim.py
+	$(PYTHON) scripts/make_trim.py $(TRIM_FLAGS)
+
+# finger-by-finger form of the schematic in build/finger
+finger:
+	$(PYTHON) scripts/finger_form.py build/finger
+
+# crossings outside CI, recorded in doc/crossings.rst
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 # doc/sparam.png from the sparam runs of the last signoff run
 plot:
 	$(PYTHON) scripts/plot_sparam.py build/signoff/legwin/spec/sparam doc/sparam.png
+
+# doc/legwin_core.png from the drawn core
+png: gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/legwin_core.gds -rd png=doc/legwin_core.png
 
 # the reader's ngspice layout cases, first rows of each file
 cases: build

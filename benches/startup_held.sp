@@ -2,6 +2,7 @@
 * the reference is held dead for the initial solution and released at t = 0,
 * so only its start-up device can bring the core to the running state
 .param supply_start={vdd} ramp_time=1n run_time=3u max_step=1n
+.options method=gear
 .include $ROOT/benches/common/startup.spice
-.ic v(xlna.xcore.xreference.nbias)=0 v(xlna.xcore.xreference.pbias)={vdd}
+.ic v(xlna.xcore.nbias)=0 v(xlna.xcore.pbias)={vdd}
 .end

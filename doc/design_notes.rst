@@ -93,33 +93,148 @@ L3 and L4 follow equations 7 and 8 of "A Concurrent Dual-Band Inverter-Based
 Low Noise Amplifier (LNA) for WLAN Applications" (section 2.1), with the
 gate capacitance of the loaded amplifier in place of the bare Cgs. That
 capacitance is read from the peak of the gate-to-input transfer in an AC run
-of the whole amplifier with its ports, wire loads and next stage, in the
-same loaded amplifier run at tt, code 3.
+of the whole amplifier with its ports and next stage (the loaded amplifier
+run at tt, code 3). The run is made on the schematic and on the
+finger-by-finger form (``make finger``, then the same bench in build/finger),
+whose devices are those that the extraction gives.
 
-.. list-table:: Gate resonances
+.. list-table:: Gate resonances at tt, code 3
    :header-rows: 1
 
    * - inductor
      - value
-     - loaded gate capacitance
-     - resonance
+     - gate capacitance, schematic
+     - resonance, schematic
+     - gate capacitance, finger form
+     - resonance, finger form
    * - L3 (gate1)
-     - 3.25 nH
-     - 0.213 pF
-     - 6.04 GHz
+     - 4.0 nH
+     - 0.219 pF
+     - 5.38 GHz
+     - 0.198 pF
+     - 5.65 GHz
    * - L4 (gate2)
      - 1.5 nH
      - 0.281 pF
      - 7.75 GHz
+     - 0.227 pF
+     - 8.63 GHz
 
 Both resonances are above the high band. Each inductor's series resistance
-gives Q = 10 at its resonance. The planned 7 and 10 GHz (L3 of 2.5 nH, L4 of
-0.85 nH) were tried in the sparam run at tt, slow_cold and fast_cold (codes 3,
-5 and 5). Against 3 and 1.2 nH they cost 0.9 dB of S21 at 5.25 GHz at
-slow_cold, leaving 0.2 dB of margin, and S11 in the upper band rose to -7.06
-dB there. Lower resonances help the weak slow_cold rows. L3 of 3.5 nH (5.8
-GHz) gave the most, but it leaves little room above 5.35 GHz for the gate
-capacitance that extraction will add, so L3 is 3.25 nH, with L4 at 1.5 nH.
+gives Q = 10 at its resonance in the finger-by-finger form, because that is
+the circuit that is signed off. The values were chosen on that form, as
+described in the next section. The first cut had 3.25 and 1.5 nH, chosen on
+the schematic for the slow_cold rows. The planned 7 and 10 GHz (L3 of
+2.5 nH, L4 of 0.85 nH) had cost 0.9 dB of S21 at 5.25 GHz at slow_cold
+there.
+
+Tuning for extraction
+---------------------
+
+After extraction signoff simulates each RF transistor finger as a device of
+its own, with the kit's post-layout parameters (pre_layout=0), which remove
+the overlap and fringe capacitance that the extraction draws as wiring.
+``scripts/finger_form.py`` (``make finger``) writes a copy of the project in
+which every rfmode=1 device of spice/ is split that way, with the
+schematic's source and drain areas shared out over the fingers. The copy is
+generated and never committed.
+
+On that form the first cut (L3 3.25 nH, L4 1.5 nH, R1 of 2.85 um, R2 of
+7.5 um, estimated wire loads, codes 3, 4, 3 and 5) gained 1.6 to 2.6 dB of S21,
+but the worst S11 over 5.15 to 5.35 GHz at slow_cold rose from -8.90 to
+-7.70 dB and K at fast_cold fell from 1.91 to 1.64 (sparam run of the form at
+each corner). L3, L4, R1 and R2 were then swept on the form in sparam runs at
+slow_cold, fast_cold and tt. A larger L3 lowers S11 in the upper band at
+slow_cold and raises it at fast_cold, whose gate capacitance is the smallest,
+and a smaller L4 trades S21 at 5.25 GHz for K. A shorter R1 lowers S11 in the
+lower band at slow_cold.
+
+.. list-table:: Sweep on the finger-by-finger form, worst values (ss code 2, ff 5, tt 3)
+   :header-rows: 1
+
+   * - L3, L4, R1, R2
+     - S11 upper band, slow_cold
+     - S11 upper band, fast_cold
+     - S21 at 5.25 GHz, slow_cold
+     - K, fast_cold
+   * - 3.6 nH, 2.2 nH, 2.2 um, 7.5 um
+     - -8.95 dB
+     - -15.92 dB
+     - 14.70 dB
+     - 1.30
+   * - 4.0 nH, 1.8 nH, 2.2 um, 7.5 um
+     - -11.41 dB
+     - -13.49 dB
+     - 14.80 dB
+     - 1.56
+   * - 4.4 nH, 1.8 nH, 2.2 um, 7.5 um
+     - -13.89 dB
+     - -9.20 dB
+     - 15.22 dB
+     - 1.57
+   * - 4.0 nH, 1.5 nH, 2.2 um, 7.5 um
+     - -11.79 dB
+     - -12.66 dB
+     - 14.49 dB
+     - 1.68
+   * - 4.0 nH, 1.5 nH, 2.2 um, 3.75 um
+     - -12.04 dB
+     - -13.57 dB
+     - 14.24 dB
+     - 1.71
+
+The last line is the design: L3 of 4.0 nH, L4 of 1.5 nH, R1 of about 320 ohm
+(rppd 2 by 2.2 um) and R2 of about 1 kohm (rppd 1 by 3.75 um). It keeps about
+4 dB of the gain surplus at slow_cold and gives S11 margin in both bands at
+every corner. No damping resistor was needed beyond R1 and R2, which are
+drawn rppd devices.
+
+First drawn stage
+-----------------
+
+Stage 1 was drawn and extracted on its own before the core was assembled,
+and its extracted netlist was put in place of its subcircuit in a copy of
+the finger-by-finger form. The gate input run
+(``scripts/run_block.py CORNER benches/blocks/gate_input.sp`` in each copy)
+reads the impedance into gate1 behind L3 and the input impedance at rfin at
+5.35 GHz, at codes 1 (slow_cold) and 3 (tt). The gate capacitance is the
+series capacitance of that impedance, and its real part holds the gate
+resistance with the channel and Miller terms.
+
+.. list-table:: Stage 1 at 5.35 GHz, finger-by-finger form against extracted
+   :header-rows: 1
+
+   * - figure
+     - slow_cold, form
+     - slow_cold, extracted stage 1
+     - tt, form
+     - tt, extracted stage 1
+   * - real part of the gate1 impedance
+     - 53.3 ohm
+     - 43.6 ohm
+     - 53.6 ohm
+     - 45.1 ohm
+   * - gate1 capacitance
+     - 215 fF
+     - 230 fF
+     - 242 fF
+     - 256 fF
+   * - Re(Zin) at rfin
+     - 64.1 ohm
+     - 61.9 ohm
+     - 57.7 ohm
+     - 62.2 ohm
+   * - S11 at 5.35 GHz
+     - -16.8 dB
+     - -17.8 dB
+     - -10.3 dB
+     - -10.2 dB
+
+The extracted stage adds about 15 fF of wiring at gate1 and lowers the real
+part of its impedance by about 9 ohm, but S11 at 5.35 GHz moves by 1 dB or
+less, so the form was kept as the tuning model and the rest of the core was
+drawn. The copies hold no estimated wire loads, which the drawn core
+replaced, so these S11 figures differ from the rows of the whole signoff run.
 
 Failures and fixes
 ------------------
@@ -204,3 +319,41 @@ Reference bench readout
    per finger, although the diode has one finger of 5 um, so it showed 99 uA
    where 198 uA flows. It now prints the whole diode current, and its stage
    stand-ins follow the split stage sizes.
+
+Finger-by-finger form without post-layout parameters
+   The first form split every RF finger into a device of its own but kept
+   the kit's pre-layout parameters. Retuned on it (L3 3.6 nH, L4 2.2 nH),
+   the first extracted stage 1 put in its place gave S11 at 5.35 GHz of
+   -7.09 dB at slow_cold, code 4, against -17.5 dB in the form, with 61 fF
+   less gate capacitance at gate1 (gate input run). The extraction writes
+   pre_layout=0, which removes the overlap and fringe capacitance that the
+   extraction draws as wiring. The form now sets pre_layout=0, and the
+   design was retuned on it.
+
+Gate peak readout
+   After the first retune the loaded amplifier bench lost its peak
+   frequencies at tt, because ``meas ... when transfer=top`` found no
+   crossing at the maximum itself. The bench now reads them with
+   ``max_at``.
+
+Via arrays
+   The first via stack spaced its vias 0.22 um apart, and the first drawn
+   stage 1 had over 1,700 DRC errors, because Via1 to Via4 arrays larger
+   than 3 by 3 need 0.29 um (V1.b1 to V4.b1). Every array now takes
+   0.29 um.
+
+Placement by whole numbers
+   A placement written as ``pya.DTrans(30, 0)`` put the cell at the origin,
+   because two integers are read as a rotation code and a mirror flag. The
+   shift is now given as a ``pya.DVector``.
+
+Overlapping PCells
+   A draft of a stage with two overlapping PCells kept Magic's extraction
+   busy for more than 15 minutes before it was stopped. DRC (about 6 s a
+   block) is run before LVS on every block.
+
+Size tables out of step
+   When R2 was shortened in spice/stage2.spice, stage 2 failed LVS until
+   the size table of layout/stage2.py followed. Each layout script keeps its
+   device sizes in one table at its top, and every size change edits the
+   schematic and that table together.

@@ -133,10 +133,12 @@ Each case was checked with the shortest run that shows it.
      - The locked limits are of kind models, so nothing requires the rows to
        hold after extraction.
      - high
-     - A configuration of kind analog for the drawn legwin_core, carrying
-       every transistor row, to be agreed with the owner of the locked
-       limits.
-     - Not built yet. Listed as pending until the drawn core passes.
+     - The drawn core gets its layout key in the models configuration with
+       capacitance extraction, so every row, mismatch sample and fault runs
+       on the extracted core. A configuration of kind analog adds DRC, LVS
+       and S21 at 5.25 GHz on the extracted core.
+     - Every row of ``signoff run signoff/legwin.toml``, and
+       ``signoff run signoff/legwin_core.toml``.
    * - D
      - Stability and gain assume an ideal supply. In the sparam run at tt,
        code 3, with L3 of 3 nH and L4 of 1.2 nH, 1 nH and 0.5 ohm of supply
@@ -147,3 +149,111 @@ Each case was checked with the shortest run that shows it.
        The port table states 1 nH and 0.5 ohm as the largest supply
        impedance, and every bench feeds the supply through it.
      - Rows s21, s11, k_factor and delta at every corner on that supply.
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was reviewed against the drawing and sign-off
+steps that follow it. Figures are from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Extraction changes the RF devices. signoff simulates each extracted
+       RF finger as a device of its own with post-layout parameters, so the
+       kit's per-instance gate resistance is divided by the finger count and
+       the gate capacitance moves by 10 to 20%. On the finger-by-finger form
+       of the first cut (sparam runs, codes 3, 4, 3 and 5) S21 rose 1.6 to
+       2.6 dB, the worst S11 over 5.15 to 5.35 GHz at slow_cold rose from
+       -8.90 to -7.70 dB and K at fast_cold fell from 1.91 to 1.64.
+     - high
+     - The design was retuned on the finger-by-finger form (L3 4.0 nH, L4
+       1.5 nH, R1 about 320 ohm, R2 about 1 kohm), trading gain for match
+       margin, and the first drawn stage was compared with that form before
+       the core was drawn (design notes, Tuning for extraction and First
+       drawn stage).
+     - Every row of ``signoff run signoff/legwin.toml`` on the extracted
+       core, and the table of each row on the schematic, the
+       finger-by-finger form and the extracted core in the design notes.
+   * - R2
+     - The trim table was keyed by corner, so slow_cold and slow_hot took
+       codes 4 and 3, while a die is trimmed once and then runs from -40 to
+       85 C and 1.08 to 1.32 V.
+     - medium
+     - One code per process. ``make trim`` sweeps the eight codes over every
+       locked corner of each process on the extracted core and keeps the
+       code with the largest worst margin (tt 3, ss 1, ff 5).
+     - The crossings of each process's code at 1.08 and 1.32 V and at -40 and
+       85 C, in the crossings record.
+   * - R3
+     - Mismatch ran only at tt, while the weakest rows are at slow_cold.
+     - medium
+     - 30 fixed-seed mismatch samples of sparam at slow_cold on the extracted
+       core run outside CI with the crossings.
+     - The mismatch table of the crossings record.
+
+Second review of the plan
+-------------------------
+
+The plan for drawing, extraction, the model and CI time was reviewed a
+second time with short runs on copies of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A fault is planted in a copy of the project and its build. Once the
+       core has its layout key, the rows simulate the extraction of the
+       copy's GDS, so a patch to spice/ alone changes nothing that is
+       simulated and the fault is not caught.
+     - high
+     - Each circuit fault's patch puts the same slip into the schematic and
+       the layout script, with build = "make gds". The fixed bank capacitor
+       leaves spice/trim_bank.spice and layout/trim_bank.py together, and
+       ms1 leaves spice/reference.spice and layout/reference.py together.
+     - The faults check of ``signoff run signoff/legwin.toml`` on the
+       extracted core.
+   * - S2
+     - Transients of the extracted core run far longer, because every RF
+       finger is a device (344 MOS instances in the extracted core against 28 in the
+       schematic).
+     - high
+     - The extracted function and slow start-up runs were timed on the
+       drawn core and CI was budgeted from them (design notes, CI time).
+       The transistor two-tones run outside CI.
+     - The wall time that ``.ci/run`` prints.
+   * - S3
+     - The model cannot be fitted from the netlist it is compared with,
+       because the extraction is one flat cell.
+     - high
+     - The model bench will fit through the core's ports only, with the
+       inner nets by their flat extracted names.
+     - Not built yet. The model rows and the model bench are pending.
+   * - S4
+     - The layout fault cannot be caught by a capacitance extraction, which
+       ties every ptap to one substrate node, and the kit's LU.b flags an
+       N+ area only where no part of it is near a tie.
+     - medium
+     - The layout fault lives in the configuration of the drawn core, with
+       build = "make gds", and is caught by the project's own LU.b measure
+       as a command fault.
+     - The faults check of ``signoff run signoff/legwin_core.toml``.
+   * - S5
+     - As R1, from the side of the rows watched: gate resistance, Re(Zin)
+       and S11 at 5.35 GHz move with extraction, not only Cgs.
+     - high
+     - As R1. The first drawn stage was compared on exactly those figures.
+     - Rows s11_high and k_factor at every corner on the extracted core.

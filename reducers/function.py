@@ -9,7 +9,8 @@ from reducers.table import ReducerError, pick, read_table
 TONES = (("gain_2g44_db", 2.44e9), ("gain_5g25_db", 5.25e9))
 
 
-def reduce(path, start, window):
+def spectra(path, start, window):
+    """Return the bins and the spectra of v_out and v_source over the window."""
     table = read_table(path, "time")
     time = table.scale
     v_out, v_source = table.real("v_out"), table.real("v_source")
@@ -33,8 +34,11 @@ def reduce(path, start, window):
 
     # spectra on the window grid
     bins = np.fft.rfftfreq(count, step)
-    out_spectrum = np.fft.rfft(v_out[first:first + count])
-    source_spectrum = np.fft.rfft(v_source[first:first + count])
+    return bins, np.fft.rfft(v_out[first:first + count]), np.fft.rfft(v_source[first:first + count])
+
+
+def reduce(path, start, window):
+    bins, out_spectrum, source_spectrum = spectra(path, start, window)
 
     figures, gains = [], []
     for name, frequency in TONES:

@@ -21,10 +21,21 @@ CORNERS = {
     "slow_cold": ("ss", 1.08, -40, "wcs", 1),
     "slow_hot": ("ss", 1.08, 85, "wcs", 2),
     "fast_cold": ("ff", 1.32, -40, "bcs", 3),
-    # crossings run outside CI
-    "fast_hot_low": ("ff", 1.08, 85, "bcs", 0),
+    # crossings run outside CI (make crossings), with the code of a locked corner of the same process
+    "fast_hot_low": ("ff", 1.08, 85, "bcs", 3),
     "slow_cold_bcs": ("ss", 1.08, -40, "bcs", 1),
+    "slow_hot_bcs": ("ss", 1.08, 85, "bcs", 1),
     "fast_cold_wcs": ("ff", 1.32, -40, "wcs", 3),
+    "fast_hot_wcs": ("ff", 1.32, 85, "wcs", 3),
+    "typical_cold_low": ("tt", 1.08, -40, "typ", 0),
+    "typical_hot_low": ("tt", 1.08, 85, "typ", 0),
+    "typical_cold_high": ("tt", 1.32, -40, "typ", 0),
+    "typical_hot_high": ("tt", 1.32, 85, "typ", 0),
+    "slow_hot_low": ("ss", 1.08, 85, "wcs", 1),
+    "slow_cold_high": ("ss", 1.32, -40, "wcs", 1),
+    "slow_hot_high": ("ss", 1.32, 85, "wcs", 1),
+    "fast_cold_low": ("ff", 1.08, -40, "bcs", 3),
+    "fast_hot_high": ("ff", 1.32, 85, "bcs", 3),
 }
 
 

@@ -13,7 +13,8 @@ xccmid out1 in2 cap_cmim w=63u l=63u
 xstage2 in2 gate2 out2 vbp vdd vss stage2
 * 6 pF: 5 ohm at 5.25 GHz in series with the 50 ohm port
 xccout out2 rfout cap_cmim w=63u l=63u
-xreference vbp vdd vss reference
+* nbias and pbias are core nets, so that benches reach them by one name on the schematic and the extracted core
+xreference vbp nbias pbias vdd vss reference
 xbank bank trim2 trim1 trim0 vdd vss trim_bank
 
 * supply decoupling, about 20 pF

@@ -1,4 +1,4 @@
-.subckt reference vbp vdd vss
+.subckt reference vbp nbias pbias vdd vss
 
 * beta multiplier
 xmn1 nbias nbias vss vss sg13_lv_nmos w=20u l=2u ng=8 ; unit of the 1:4 pair, long l for output resistance

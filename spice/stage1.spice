@@ -10,8 +10,8 @@ xm1d out gate vss vss sg13_lv_nmos w=35u l=0.13u ng=14 rfmode=1
 xm2a out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1
 xm2b out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1
 xm2c out pgate vdd vdd sg13_lv_pmos w=45u l=0.13u ng=9 rfmode=1
-* about 400 ohm: sets Rin near 50 ohm with gmT1 about 70 mS
-xr1 in out vss rppd w=2u l=2.85u b=0
+* about 320 ohm: sets Rin near 50 ohm at slow_cold, where the loop gain is lowest
+xr1 in out vss rppd w=2u l=2.2u b=0
 * 2 pF against about 0.35 pF of pmos gate load, so pgate follows in within 1.5 dB
 xcp1 in pgate cap_cmim w=36.5u l=36.5u
 * 10 kohm keeps the reference from loading pgate at rf

@@ -12,8 +12,8 @@ xm4b out pgate vdd vdd sg13_lv_pmos w=35u l=0.13u ng=7 rfmode=1
 xm4c out pgate vdd vdd sg13_lv_pmos w=35u l=0.13u ng=7 rfmode=1
 xm4d out pgate vdd vdd sg13_lv_pmos w=35u l=0.13u ng=7 rfmode=1
 xm4e out pgate vdd vdd sg13_lv_pmos w=35u l=0.13u ng=7 rfmode=1
-* about 2 kohm: light feedback, stage 2 gain set by the 50 ohm load
-xr2 in out vss rppd w=1u l=7.5u b=0
+* about 500 ohm: stage 2 gain set by the 50 ohm load, lowered 0.7 dB for output swing at slow_hot
+xr2 in out vss rppd w=1u l=1.875u b=0
 * 2 pF against about 0.45 pF of pmos gate load
 xcp2 in pgate cap_cmim w=36.5u l=36.5u
 * 10 kohm keeps the reference from loading pgate at rf

@@ -39,14 +39,12 @@ print stage1_ma stage2_ma m1_ms m2_ms m3_ms m4_ms in1_v in2_v vbp_v
 ac lin 2801 1g 15g
 let transfer1 = mag(v(xlna.gate1) / v(xlna.in1))
 let transfer2 = mag(v(xlna.gate2) / v(xlna.in2))
-meas ac top1 max transfer1
-meas ac peak1 when transfer1=top1
-meas ac top2 max transfer2
-meas ac peak2 when transfer2=top2
+meas ac peak1 max_at transfer1
+meas ac peak2 max_at transfer2
 let peak1_ghz = peak1 / 1e9
 let peak2_ghz = peak2 / 1e9
 * l3 and l4 as in spice/legwin.spice
-let l3_nh = 3.25
+let l3_nh = 4.0
 let l4_nh = 1.5
 let gate1_pf = 1e3 / ((2 * pi * peak1_ghz)^2 * l3_nh)
 let gate2_pf = 1e3 / ((2 * pi * peak2_ghz)^2 * l4_nh)

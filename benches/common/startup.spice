@@ -16,7 +16,7 @@ cpad2 rfout 0 100f
 
 .csparam run_time={run_time}
 .csparam max_step={max_step}
-.options method=gear reltol=1e-4
+.options reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

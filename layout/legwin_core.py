@@ -1,0 +1,282 @@
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit
+import reference
+import stage1
+import stage2
+import trim_bank
+
+# device sizes in um, as in the legwin_core subcircuit
+SIZES = {
+    "coupling": {"w": 63, "l": 63},
+    "decap": {"w": 58, "l": 58},
+    "decaps": 4,
+    "damping": {"w": 40, "l": 0.5},
+}
+
+GAP = 14.0
+SPINE = 10.0
+BUS = 10.0
+RF = 8.0
+
+
+
+
+def box(x1, y1, x2, y2):
+    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def fill(cell, metals, area):
+    for metal in metals:
+        kit.rect(cell, metal, area.left, area.bottom, area.right, area.top)
+
+
+def stack(cell, bottom, top, area):
+    kit.via_stack(cell, bottom, top, area.left, area.bottom, area.right, area.top)
+
+
+def place(cell, child, x, y):
+    """Place CHILD with its bounding box's lower left corner at (x, y); return the shift."""
+    bounds = child.dbbox()
+    shift = pya.DVector(kit.snap(x - bounds.left), kit.snap(y - bounds.bottom))
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(shift)))
+    return shift
+
+
+class Block:
+    def __init__(self, core, module):
+        self.core = core
+        self.cell, self.drawn = module.draw(core.layout())
+
+    def place(self, x, y, mirror=False):
+        """Place the block's lower left corner at (x, y), mirrored top to bottom if asked."""
+        turn = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0)
+        bounds = self.cell.dbbox().transformed(turn)
+        shift = pya.DVector(kit.snap(x - bounds.left), kit.snap(y - bounds.bottom))
+        trans = pya.DTrans(shift) * turn
+        self.core.insert(pya.DCellInstArray(self.cell.cell_index(), trans))
+        self.box = bounds.moved(shift)
+        self.pins = {}
+        for name, (metal, pin) in self.drawn.items():
+            pin = pin.transformed(trans)
+            if min(gaps(pin, self.box).values()) > 1e-3:
+                raise ValueError(f"{self.cell.name}: pin {name} at {pin} is not on the edge of {self.box}")
+            self.pins[name] = (metal, pin)
+
+    def upright(self):
+        """True when vdd lies above vss, as the buses expect."""
+        return self.drawn["vdd"][1].center().y > self.drawn["vss"][1].center().y
+
+    def pin(self, name):
+        return self.pins[name][1]
+
+
+class Cap:
+    def __init__(self, core, size, x, y):
+        cell = kit.pcell(core.layout(), "cmim", w=kit.um(size["w"]), l=kit.um(size["l"]))
+        shift = place(core, cell, x, y)
+        layout = core.layout()
+        self.plate, self.mim, self.top = (cell.dbbox_per_layer(kit.layer(layout, name)).moved(shift)
+                                          for name in ("Metal5", "MIM", "TopMetal1"))
+
+
+def gaps(pin, block):
+    return {"left": pin.left - block.left, "right": block.right - pin.right,
+            "bottom": pin.bottom - block.bottom, "top": block.top - pin.top}
+
+
+def escape(cell, metal, pin, block, target, reach=3.0):
+    """Run a strap of the pin's metal out of the block and up or down to the height TARGET; return its last leg."""
+    distance = gaps(pin, block)
+    edge = min(distance, key=distance.get)
+    if edge == "top" and target > pin.bottom:
+        leg = box(pin.left, pin.bottom, pin.right, target)
+    elif edge == "bottom" and target < pin.top:
+        leg = box(pin.left, target, pin.right, pin.top)
+    elif edge in ("left", "right"):
+        outer = block.left - reach if edge == "left" else block.right + reach
+        fill(cell, [metal], box(pin.right if edge == "left" else pin.left, pin.bottom, outer, pin.top))
+        width = min(pin.height(), 2.0)
+        column = outer - width if edge == "right" else outer
+        leg = box(column, pin.center().y, column + width, target)
+    else:
+        raise ValueError(f"{block}: pin {pin} on the {edge} edge cannot reach {target}")
+    fill(cell, [metal], leg)
+    return leg
+
+
+def draw(layout):
+    core = layout.create_cell("legwin_core")
+    labels = {}
+    coupling, decap = SIZES["coupling"], SIZES["decap"]
+    decap_side = decap["w"] + 1.2
+
+    # bottom row: decoupling, damping resistor, reference
+    row_y = BUS + 4.0
+    decaps = []
+    for index in range(SIZES["decaps"]):
+        decaps.append(Cap(core, decap, SPINE + 6.0 + index * (decap_side + 3.0), row_y))
+    damping_x = decaps[-1].plate.right + 4.0
+    damping_y = row_y + decap_side - 8.0
+    # the reference is turned over when its vdd rail is on top, so that vdd faces the lower bus
+    ref = Block(core, reference)
+    ref.place(damping_x + SIZES["damping"]["w"] + 8.0, row_y, mirror=ref.upright())
+    row_top = max(decaps[0].plate.top, ref.box.top)
+    vbp_y = row_top + 2.0
+    vss_low, vss_high = row_top + 5.0, row_top + 5.0 + BUS
+    signal_y = vss_high + 2.0
+
+    # signal row, left to right
+    ccin = Cap(core, coupling, SPINE + 6.0, signal_y)
+    first = Block(core, stage1)
+    first.place(ccin.plate.right + GAP, signal_y, mirror=not first.upright())
+    ccmid = Cap(core, coupling, first.box.right + GAP, signal_y)
+    second = Block(core, stage2)
+    second.place(ccmid.plate.right + GAP, signal_y, mirror=not second.upright())
+    ccout = Cap(core, coupling, second.box.right + GAP, signal_y)
+    signal_top = max(first.box.top, second.box.top, ccin.plate.top)
+    vdd_bus = box(0.0, signal_top + 3.0, second.box.right + GAP / 2, signal_top + 3.0 + BUS)
+    bank = Block(core, trim_bank)
+    top = max(vdd_bus.top, signal_y + RF + 3.0 + bank.cell.dbbox().height())
+    bank.place(ccout.plate.right + GAP, top - bank.cell.dbbox().height())
+    right = bank.box.right
+
+    # supply buses and the vdd spine on the left edge
+    stack(core, "Metal2", "Metal3", box(0.0, BUS, SPINE, vdd_bus.bottom))
+    stack(core, "Metal2", "Metal3", box(0.0, 0.0, bank.pin("vdd").right + 2.0, BUS))
+    stack(core, "Metal2", "Metal3", vdd_bus)
+    vss_bus = box(SPINE + 4.0, vss_low, right, vss_high)
+    stack(core, "Metal1", "Metal2", vss_bus)
+    labels["vdd"] = ("Metal3", pya.DPoint(1.0, top / 2))
+    labels["vss"] = ("Metal2", pya.DPoint(right - 1.0, vss_bus.center().y))
+
+    for block in (first, second):
+        metal, pin = block.pins["vdd"]
+        escape(core, metal, pin, block.box, vdd_bus.bottom + 1.0)
+        fill(core, ["Metal3"], box(pin.left, block.box.top, pin.right, vdd_bus.bottom + 1.0))
+        metal, pin = block.pins["vss"]
+        escape(core, metal, pin, block.box, vss_bus.top - 1.0)
+
+    # rfin to the left edge
+    middle = ccin.plate.center().y
+    fill(core, ["Metal5"], box(0.0, middle - RF / 2, ccin.plate.left + 2.0, middle + RF / 2))
+    labels["rfin"] = ("Metal5", pya.DPoint(1.0, middle))
+
+    # in1: coupling top plate to stage 1, riser to the top edge
+    pin = first.pin("in")
+    fill(core, ["TopMetal1"], box(ccin.top.right - 2.0, pin.bottom, pin.right, pin.top))
+    riser = box(ccin.top.right - 2.0 - RF, ccin.top.top - 2.0, ccin.top.right - 2.0, top)
+    fill(core, ["TopMetal1"], riser)
+    labels["in1"] = ("TopMetal1", pya.DPoint(riser.center().x, top - 1.0))
+
+    # gates: TopMetal2 risers from the stage's left edge
+    for block, name in ((first, "gate1"), (second, "gate2")):
+        pin = block.pin("gate")
+        edge = block.box.left
+        area = box(edge - 6.5, pin.bottom - 1.0, edge - 1.5, pin.top + 1.0)
+        stack(core, "Metal4", "TopMetal2", area)
+        fill(core, ["Metal4"], box(area.right - 1.0, pin.bottom, pin.right, pin.top))
+        riser = box(area.left + 0.5, area.bottom, area.right - 0.5, top)
+        fill(core, ["TopMetal2"], riser)
+        labels[name] = ("TopMetal2", pya.DPoint(riser.center().x, top - 1.0))
+
+    # outputs: Metal4 pin up to TopMetal1 and over to the coupling top plate
+    for block, cap, name in ((first, ccmid, "out1"), (second, ccout, "out2")):
+        pin = block.pin("out")
+        area = box(block.box.right, pin.bottom, block.box.right + 6.0, pin.top)
+        stack(core, "Metal4", "TopMetal1", area)
+        fill(core, ["Metal4"], pin)
+        strap = box(area.left, pin.bottom, cap.top.left + 2.0, pin.top)
+        fill(core, ["TopMetal1"], strap)
+        labels[name] = ("TopMetal1", strap.center())
+
+    # in2: coupling bottom plate to stage 2, riser to the top edge
+    pin = second.pin("in")
+    edge = ccmid.plate.right
+    area = box(edge + 1.3, pin.bottom - 1.0, edge + 5.5, pin.top + 1.0)
+    fill(core, ["Metal5"], box(edge - 2.0, area.bottom, area.right, area.top))
+    stack(core, "Metal5", "TopMetal2", area)
+    fill(core, ["TopMetal1"], box(area.left, pin.bottom, pin.right, pin.top))
+    riser = box(area.left, area.bottom, area.right, top)
+    fill(core, ["TopMetal2"], riser)
+    labels["in2"] = ("TopMetal2", pya.DPoint(riser.center().x, top - 1.0))
+
+    # rfout under the bank to the right edge
+    strap = box(ccout.plate.right - 2.0, signal_y, right, signal_y + RF)
+    fill(core, ["Metal5"], strap)
+    labels["rfout"] = ("Metal5", pya.DPoint(right - 1.0, strap.center().y))
+
+    # bank and trim pins
+    metal, pin = bank.pins["bank"]
+    fill(core, [metal], box(pin.left, pin.bottom, pin.right, top))
+    labels["bank"] = (metal, pya.DPoint(pin.center().x, top - 0.5))
+    for name in ("trim2", "trim1", "trim0"):
+        metal, pin = bank.pins[name]
+        labels[name] = (metal, pin.center())
+    # three straps, since one as wide as the pin would need slits
+    metal, pin = bank.pins["vss"]
+    for x in (pin.left, pin.center().x - 4.0, pin.right - 8.0):
+        fill(core, [metal], box(x, vss_bus.top - 1.0, x + 8.0, pin.top))
+    metal, pin = bank.pins["vdd"]
+    drop = box(pin.left, bank.box.bottom - 4.0, pin.right, bank.box.bottom - 2.0)
+    escape(core, metal, pin, bank.box, drop.bottom)
+    stack(core, "Metal2", "Metal3", drop)
+    fill(core, ["Metal3"], box(pin.left, BUS - 1.0, pin.right, drop.top))
+
+    # vbp from both stages and the reference on one Metal3 line
+    drops = []
+    for block in (first, second):
+        pin = block.pin("vbp")
+        x = block.box.right + 8.0
+        fill(core, ["Metal3"], box(pin.left, pin.bottom, x + 1.0, pin.top))
+        fill(core, ["Metal3"], box(x, vbp_y, x + 1.0, pin.top))
+        drops.append(x)
+    metal, pin = ref.pins["vbp"]
+    leg = escape(core, metal, pin, ref.box, vbp_y + 1.0)
+    drops += [leg.left, leg.right - 1.0]
+    fill(core, ["Metal3"], box(min(drops), vbp_y, max(drops) + 1.0, vbp_y + 1.0))
+    metal, pin = ref.pins["vdd"]
+    escape(core, metal, pin, ref.box, BUS - 1.0)
+    metal, pin = ref.pins["vss"]
+    escape(core, metal, pin, ref.box, vss_bus.bottom + 1.0)
+
+    # decoupling: top plates down to the vdd bus, bottom plates joined to the damping resistor
+    for index, cap in enumerate(decaps):
+        centre = cap.plate.center().x
+        area = box(centre - 5.0, 1.0, centre + 5.0, BUS - 1.0)
+        stack(core, "Metal3", "TopMetal1", area)
+        fill(core, ["TopMetal1"], box(area.left, area.bottom, area.right, cap.top.bottom + 2.0))
+        if index:
+            middle = cap.plate.center().y
+            fill(core, ["Metal5"], box(decaps[index - 1].plate.right - 1.0, middle - 5.0, cap.plate.left + 1.0, middle + 5.0))
+
+    damping = SIZES["damping"]
+    resistor = kit.pcell(layout, "rppd", w=kit.um(damping["w"]), l=kit.um(damping["l"]), b="0")
+    kit.place(core, resistor, damping_x, damping_y)
+    width = damping["w"]
+    head_low = damping_y - 0.13
+    head_high = damping_y + damping["l"] + 0.13
+    fill(core, ["Metal1"], box(damping_x + 0.02, damping_y - 4.0, damping_x + width - 0.02, head_low))
+    area = box(damping_x + 0.5, damping_y - 3.8, damping_x + width - 0.5, damping_y - 1.0)
+    stack(core, "Metal1", "Metal5", area)
+    fill(core, ["Metal5"], box(decaps[-1].plate.right - 1.0, area.bottom, area.right, area.top))
+    fill(core, ["Metal1"], box(damping_x + 0.02, head_high, damping_x + width - 0.02, vss_bus.bottom + 1.0))
+    tap = kit.pcell(layout, "ptap1", w="1u", l="4u")
+    kit.place(core, tap, damping_x + width + 2.0, damping_y - 2.0)
+    fill(core, ["Metal1"], box(damping_x + width + 2.08, damping_y - 1.0, damping_x + width + 2.92, vss_bus.bottom + 1.0))
+
+    for name, (metal, point) in labels.items():
+        kit.label(core, metal, name, point.x, point.y)
+    return core, labels
+
+
+if __name__ == "__main__":
+    layout = kit.new_layout()
+    draw(layout)
+    target = globals().get("output", "build/gds/legwin_core.gds")
+    os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
+    layout.write(target)

@@ -1,0 +1,23 @@
+"""Copy of the files that signoff sim reads, for sweeps that change the circuit."""
+
+import shutil
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDERS = ("spice", "benches", "reducers", "signoff", "layout", "scripts")
+
+
+def copy_project(work):
+    """Replace WORK with a copy of the folders that the benches read."""
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    for folder in FOLDERS:
+        if (ROOT / folder).is_dir():
+            shutil.copytree(ROOT / folder, work / folder,
+                            ignore=shutil.ignore_patterns("__pycache__"))
+
+    # the drawn core, which the configuration's layout key names
+    if (ROOT / "build" / "gds").is_dir():
+        shutil.copytree(ROOT / "build" / "gds", work / "build" / "gds")
+    return work
