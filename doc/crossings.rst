@@ -141,11 +141,11 @@ differs from the locked slow_hot only in its trim code.
 Whole LNA
 ---------
 
-Of the 14 rows, 12 were met at every corner, and nf_low, power were not. A
-cell gives the figure and whether it meets the limit named in its column. The
-notch and power rows are judged at the tt crossings alone, because the
-specification bounds them at typical only. The slow_cold row repeats a locked
-corner, which the configuration holds for its mismatch samples.
+Of the 17 rows, 16 were met at every corner, and power was not. A cell gives
+the figure and whether it meets the limit named in its column. The notch and
+power rows are judged at the tt crossings alone, because the specification
+bounds them at typical only. The slow_cold row repeats a locked corner, which
+the configuration holds for its mismatch samples.
 
 .. list-table:: S-parameters (sparam)
    :header-rows: 1
@@ -161,155 +161,155 @@ corner, which the configuration holds for its mismatch samples.
      - trim code
      - source
    * - fast_hot_low
-     - 18.3 met
-     - 17.5 met
-     - -21.08 met
-     - -16.14 met
+     - 18.16 met
+     - 18.54 met
+     - -19.35 met
+     - -11.99 met
      - tt only
-     - 1.759 met
-     - 0.8548 met
-     - 5
-     - schematic
+     - 1.982 met
+     - 0.8565 met
+     - 6
+     - configured
    * - slow_cold_bcs
-     - 15.86 met
-     - 14.1 met
-     - -15.49 met
-     - -12.16 met
+     - 15.61 met
+     - 14.76 met
+     - -18.97 met
+     - -19.75 met
      - tt only
-     - 1.929 met
-     - 0.851 met
-     - 4
-     - schematic
+     - 2.349 met
+     - 0.8539 met
+     - 1
+     - configured
    * - slow_hot_bcs
-     - 15.53 met
-     - 14.91 met
-     - -15.84 met
-     - -13.97 met
+     - 15.27 met
+     - 15.54 met
+     - -17.31 met
+     - -16.39 met
      - tt only
-     - 2.115 met
-     - 0.8488 met
-     - 4
-     - schematic
+     - 2.449 met
+     - 0.8495 met
+     - 1
+     - configured
    * - fast_cold_wcs
-     - 19.18 met
-     - 17.59 met
-     - -18.4 met
-     - -13.03 met
+     - 19.46 met
+     - 18.58 met
+     - -24.93 met
+     - -15.3 met
      - tt only
-     - 1.514 met
-     - 0.828 met
-     - 5
-     - schematic
+     - 1.879 met
+     - 0.8327 met
+     - 6
+     - configured
    * - fast_hot_wcs
-     - 19.98 met
-     - 18.83 met
-     - -21.63 met
-     - -13.72 met
+     - 20.18 met
+     - 19.77 met
+     - -22.75 met
+     - -13.64 met
      - tt only
-     - 1.459 met
-     - 0.8294 met
-     - 5
-     - schematic
+     - 1.818 met
+     - 0.8322 met
+     - 6
+     - configured
    * - typical_cold_low
-     - 16.54 met
-     - 14.34 met
-     - -14.13 met
-     - -11.92 met
-     - 14.56 met
-     - 1.884 met
-     - 0.836 met
+     - 16.63 met
+     - 15.46 met
+     - -17.33 met
+     - -21.4 met
+     - 13.27 met
+     - 2.286 met
+     - 0.8392 met
      - 3
-     - schematic
+     - configured
    * - typical_hot_low
-     - 17.18 met
-     - 15.85 met
-     - -16.05 met
-     - -13.37 met
-     - 13.75 met
-     - 1.875 met
-     - 0.8368 met
+     - 17.19 met
+     - 16.89 met
+     - -18.04 met
+     - -17.09 met
+     - 12.5 met
+     - 2.241 met
+     - 0.8376 met
      - 3
-     - schematic
+     - configured
    * - typical_cold_high
-     - 19.22 met
-     - 17.08 met
-     - -18.23 met
-     - -13.09 met
-     - 14.51 met
-     - 1.545 met
-     - 0.8436 met
+     - 19.3 met
+     - 18.1 met
+     - -26.55 met
+     - -14.88 met
+     - 13.15 met
+     - 1.903 met
+     - 0.8482 met
      - 3
-     - schematic
+     - configured
    * - typical_hot_high
-     - 19.82 met
-     - 18.28 met
-     - -21.73 met
-     - -14 met
-     - 13.98 met
-     - 1.502 met
-     - 0.8439 met
+     - 19.83 met
+     - 19.24 met
+     - -27.15 met
+     - -13.02 met
+     - 12.64 met
+     - 1.841 met
+     - 0.8469 met
      - 3
-     - schematic
+     - configured
    * - slow_hot_low
-     - 15.71 met
-     - 14.52 met
-     - -12.95 met
-     - -11.23 met
+     - 16.23 met
+     - 15.31 met
+     - -14.93 met
+     - -24.91 met
      - tt only
-     - 1.986 met
-     - 0.8163 met
-     - 4
-     - schematic
+     - 2.469 met
+     - 0.8125 met
+     - 1
+     - configured
    * - slow_cold_high
-     - 17.86 met
-     - 15.92 met
-     - -14.66 met
-     - -11.39 met
+     - 18.44 met
+     - 16.68 met
+     - -18.37 met
+     - -19.68 met
      - tt only
-     - 1.617 met
-     - 0.8222 met
-     - 4
-     - schematic
+     - 2.075 met
+     - 0.8266 met
+     - 1
+     - configured
    * - slow_hot_high
-     - 18.5 met
-     - 17.09 met
-     - -16.48 met
-     - -12.14 met
+     - 19.03 met
+     - 17.82 met
+     - -20.71 met
+     - -17.08 met
      - tt only
-     - 1.575 met
-     - 0.8243 met
-     - 4
-     - schematic
+     - 2.018 met
+     - 0.8261 met
+     - 1
+     - configured
    * - fast_cold_low
-     - 17.93 met
-     - 16.27 met
-     - -19.79 met
-     - -14.26 met
+     - 17.87 met
+     - 17.39 met
+     - -22.88 met
+     - -14.12 met
      - tt only
-     - 1.729 met
-     - 0.8558 met
-     - 5
-     - schematic
+     - 2.014 met
+     - 0.8588 met
+     - 6
+     - configured
    * - fast_hot_high
-     - 20.72 met
-     - 19.71 met
-     - -32.75 met
-     - -16 met
+     - 20.59 met
+     - 20.66 met
+     - -20.17 met
+     - -9.71 met
      - tt only
-     - 1.442 met
-     - 0.8602 met
-     - 5
-     - schematic
+     - 1.648 met
+     - 0.8625 met
+     - 6
+     - configured
    * - slow_cold
-     - 14.89 met
-     - 12.91 met
-     - -11.47 met
-     - -10.1 met
+     - 15.48 met
+     - 13.76 met
+     - -13.55 met
+     - -21.29 met
      - tt only
-     - 1.998 met
-     - 0.8129 met
-     - 4
-     - schematic
+     - 2.516 met
+     - 0.8119 met
+     - 1
+     - configured
 
 .. list-table:: Noise figure (noise)
    :header-rows: 1
@@ -320,80 +320,80 @@ corner, which the configuration holds for its mismatch samples.
      - trim code
      - source
    * - fast_hot_low
-     - 4.567 met
-     - 4.506 met
-     - 5
-     - schematic
+     - 3.844 met
+     - 3.367 met
+     - 6
+     - configured
    * - slow_cold_bcs
-     - 3.814 met
-     - 3.62 met
-     - 4
-     - schematic
+     - 3.304 met
+     - 2.686 met
+     - 1
+     - configured
    * - slow_hot_bcs
-     - 5.008 missed
-     - 4.714 met
-     - 4
-     - schematic
+     - 4.353 met
+     - 3.575 met
+     - 1
+     - configured
    * - fast_cold_wcs
-     - 3.14 met
-     - 3.269 met
-     - 5
-     - schematic
+     - 2.595 met
+     - 2.366 met
+     - 6
+     - configured
    * - fast_hot_wcs
-     - 4.119 met
-     - 4.25 met
-     - 5
-     - schematic
+     - 3.413 met
+     - 3.145 met
+     - 6
+     - configured
    * - typical_cold_low
-     - 3.626 met
-     - 3.557 met
+     - 3.1 met
+     - 2.606 met
      - 3
-     - schematic
+     - configured
    * - typical_hot_low
-     - 4.663 met
-     - 4.55 met
+     - 3.983 met
+     - 3.407 met
      - 3
-     - schematic
+     - configured
    * - typical_cold_high
-     - 3.299 met
-     - 3.318 met
+     - 2.762 met
+     - 2.423 met
      - 3
-     - schematic
+     - configured
    * - typical_hot_high
-     - 4.331 met
-     - 4.325 met
+     - 3.637 met
+     - 3.23 met
      - 3
-     - schematic
+     - configured
    * - slow_hot_low
-     - 4.766 met
-     - 4.626 met
-     - 4
-     - schematic
+     - 4.125 met
+     - 3.484 met
+     - 1
+     - configured
    * - slow_cold_high
-     - 3.344 met
-     - 3.341 met
-     - 4
-     - schematic
+     - 2.836 met
+     - 2.451 met
+     - 1
+     - configured
    * - slow_hot_high
-     - 4.378 met
-     - 4.346 met
-     - 4
-     - schematic
+     - 3.724 met
+     - 3.258 met
+     - 1
+     - configured
    * - fast_cold_low
-     - 3.509 met
-     - 3.481 met
-     - 5
-     - schematic
+     - 2.95 met
+     - 2.542 met
+     - 6
+     - configured
    * - fast_hot_high
-     - 4.291 met
-     - 4.333 met
-     - 5
-     - schematic
+     - 3.558 met
+     - 3.236 met
+     - 6
+     - configured
    * - slow_cold
-     - 3.742 met
-     - 3.648 met
-     - 4
-     - schematic
+     - 3.243 met
+     - 2.692 met
+     - 1
+     - configured
 
 .. list-table:: Start-up from the held reference (startup_held)
    :header-rows: 1
@@ -407,213 +407,308 @@ corner, which the configuration holds for its mismatch samples.
      - source
    * - fast_hot_low
      - tt only
-     - 151.1 met
-     - 0.0005 met
+     - 152.2 met
+     - 0.0004 met
      - 0 met
-     - 5
-     - schematic
+     - 6
+     - configured
    * - slow_cold_bcs
      - tt only
-     - 165.5 met
-     - 0.0003 met
+     - 167.2 met
+     - 0.0004 met
      - 0 met
-     - 4
-     - schematic
+     - 1
+     - configured
    * - slow_hot_bcs
      - tt only
-     - 154.4 met
-     - 0.0003 met
-     - 0.0004 met
-     - 4
-     - schematic
+     - 157.1 met
+     - 0.0005 met
+     - 0.0001 met
+     - 1
+     - configured
    * - fast_cold_wcs
      - tt only
-     - 213.5 met
-     - 0.0004 met
-     - 0.0001 met
-     - 5
-     - schematic
+     - 212.2 met
+     - 0.0003 met
+     - 0.0003 met
+     - 6
+     - configured
    * - fast_hot_wcs
      - tt only
-     - 209.4 met
-     - 0.0003 met
-     - 0.0003 met
-     - 5
-     - schematic
+     - 208.9 met
+     - 0.0005 met
+     - 0.0001 met
+     - 6
+     - configured
    * - typical_cold_low
      - 8.158 met
-     - 192.7 met
+     - 193 met
      - 0.0004 met
      - 0 met
      - 3
-     - schematic
+     - configured
    * - typical_hot_low
      - 13.06 met
-     - 181.1 met
+     - 182.4 met
      - 0.0005 met
-     - 0.0001 met
+     - 0.0004 met
      - 3
-     - schematic
+     - configured
    * - typical_cold_high
      - 13.32 met
-     - 184.9 met
-     - 0.0005 met
-     - 0.0001 met
+     - 185.2 met
+     - 0.0004 met
+     - 0.0002 met
      - 3
-     - schematic
+     - configured
    * - typical_hot_high
      - 20.3 missed
-     - 181.2 met
+     - 180.9 met
      - 0.0004 met
-     - 0.0003 met
+     - 0.0001 met
      - 3
-     - schematic
+     - configured
    * - slow_hot_low
      - tt only
      - 217.5 met
      - 0.0004 met
      - 0 met
-     - 4
-     - schematic
+     - 1
+     - configured
    * - slow_cold_high
      - tt only
-     - 224.3 met
+     - 224.4 met
      - 0.0002 met
-     - 0.0001 met
-     - 4
-     - schematic
+     - 0 met
+     - 1
+     - configured
    * - slow_hot_high
      - tt only
-     - 216.6 met
-     - 0.0004 met
+     - 217.3 met
+     - 0.0003 met
      - 0.0002 met
-     - 4
-     - schematic
+     - 1
+     - configured
    * - fast_cold_low
      - tt only
-     - 154.4 met
-     - 0.0003 met
+     - 154.5 met
+     - 0.0004 met
      - 0 met
-     - 5
-     - schematic
+     - 6
+     - configured
    * - fast_hot_high
      - tt only
-     - 150.8 met
-     - 0.0005 met
+     - 151.8 met
+     - 0.0004 met
      - 0.0002 met
-     - 5
-     - schematic
+     - 6
+     - configured
    * - slow_cold
      - tt only
-     - 235.7 met
-     - 0.0005 met
-     - 0 met
-     - 4
-     - schematic
+     - 236.1 met
+     - 0.0004 met
+     - 0.0001 met
+     - 1
+     - configured
 
 Mismatch at slow_cold
 ---------------------
 
 30 fixed-seed mismatch samples of the sparam bench run at slow_cold, with the
-kit's mismatch model sections of that corner, and S21 at 5.25 GHz is judged
-against at least 10 dB.
+kit's mismatch model sections of that corner, and each figure is judged
+against the limit of its locked mismatch row (s21_2g44_db at least 10 dB,
+s21_5g25_db at least 10 dB, s11_low_max_db at most -7 dB, s11_high_max_db at
+most -7 dB).
 
-.. list-table:: S21 at 5.25 GHz, slow_cold samples
+.. list-table:: Mismatch samples at slow_cold
    :header-rows: 1
 
    * - sample
+     - s21_2g44_db
      - s21_5g25_db
+     - s11_low_max_db
+     - s11_high_max_db
      - trim code
    * - 1
-     - 12.96 met
-     - 4
+     - 15.25 met
+     - 13.49 met
+     - -13.29 met
+     - -20.8 met
+     - 1
    * - 2
-     - 12.53 met
-     - 4
+     - 15.6 met
+     - 13.85 met
+     - -13.55 met
+     - -21.13 met
+     - 1
    * - 3
-     - 12.78 met
-     - 4
+     - 15.64 met
+     - 13.84 met
+     - -13.24 met
+     - -21.05 met
+     - 1
    * - 4
-     - 12.35 met
-     - 4
+     - 15.49 met
+     - 13.68 met
+     - -13.19 met
+     - -20.42 met
+     - 1
    * - 5
-     - 13.37 met
-     - 4
+     - 15.42 met
+     - 13.69 met
+     - -13.48 met
+     - -21.08 met
+     - 1
    * - 6
-     - 13.32 met
-     - 4
+     - 15.36 met
+     - 13.62 met
+     - -13.48 met
+     - -21.1 met
+     - 1
    * - 7
-     - 12.97 met
-     - 4
+     - 15.09 met
+     - 13.3 met
+     - -12.91 met
+     - -20.11 met
+     - 1
    * - 8
-     - 13 met
-     - 4
+     - 15.9 met
+     - 14.21 met
+     - -14.35 met
+     - -22.65 met
+     - 1
    * - 9
-     - 13.03 met
-     - 4
+     - 15.55 met
+     - 13.86 met
+     - -13.75 met
+     - -21.68 met
+     - 1
    * - 10
-     - 13 met
-     - 4
+     - 15.54 met
+     - 13.8 met
+     - -13.54 met
+     - -21.35 met
+     - 1
    * - 11
-     - 13.09 met
-     - 4
+     - 15.67 met
+     - 13.89 met
+     - -13.68 met
+     - -21.34 met
+     - 1
    * - 12
-     - 13.09 met
-     - 4
+     - 15.72 met
+     - 14.02 met
+     - -13.73 met
+     - -22.09 met
+     - 1
    * - 13
-     - 12.3 met
-     - 4
+     - 15.38 met
+     - 13.61 met
+     - -13.37 met
+     - -20.93 met
+     - 1
    * - 14
-     - 12.42 met
-     - 4
+     - 15.51 met
+     - 13.7 met
+     - -13.25 met
+     - -20.53 met
+     - 1
    * - 15
-     - 12.34 met
-     - 4
+     - 15.64 met
+     - 13.86 met
+     - -13.49 met
+     - -21.41 met
+     - 1
    * - 16
-     - 12.39 met
-     - 4
+     - 15.3 met
+     - 13.48 met
+     - -13.12 met
+     - -20.34 met
+     - 1
    * - 17
-     - 12.81 met
-     - 4
+     - 15.4 met
+     - 13.62 met
+     - -13.31 met
+     - -20.96 met
+     - 1
    * - 18
-     - 12.8 met
-     - 4
+     - 15.9 met
+     - 14.22 met
+     - -14.11 met
+     - -22.73 met
+     - 1
    * - 19
-     - 12.95 met
-     - 4
+     - 15.6 met
+     - 13.87 met
+     - -13.56 met
+     - -21.41 met
+     - 1
    * - 20
-     - 12.86 met
-     - 4
+     - 15.73 met
+     - 13.94 met
+     - -13.45 met
+     - -21.62 met
+     - 1
    * - 21
-     - 12.77 met
-     - 4
+     - 15.44 met
+     - 13.64 met
+     - -13.4 met
+     - -21.03 met
+     - 1
    * - 22
-     - 12.94 met
-     - 4
+     - 15.19 met
+     - 13.45 met
+     - -13.26 met
+     - -20.28 met
+     - 1
    * - 23
-     - 13.42 met
-     - 4
+     - 15.48 met
+     - 13.7 met
+     - -13.37 met
+     - -20.73 met
+     - 1
    * - 24
-     - 13.16 met
-     - 4
+     - 15.38 met
+     - 13.62 met
+     - -13.38 met
+     - -21.03 met
+     - 1
    * - 25
-     - 12.8 met
-     - 4
+     - 15.4 met
+     - 13.67 met
+     - -13.53 met
+     - -21.03 met
+     - 1
    * - 26
-     - 13.1 met
-     - 4
+     - 15.68 met
+     - 13.97 met
+     - -13.85 met
+     - -21.89 met
+     - 1
    * - 27
-     - 12.78 met
-     - 4
+     - 15.52 met
+     - 13.82 met
+     - -13.6 met
+     - -21.21 met
+     - 1
    * - 28
-     - 13.05 met
-     - 4
+     - 15.54 met
+     - 13.8 met
+     - -13.53 met
+     - -21.31 met
+     - 1
    * - 29
-     - 12.97 met
-     - 4
+     - 15.56 met
+     - 13.78 met
+     - -13.43 met
+     - -21.15 met
+     - 1
    * - 30
-     - 12.46 met
-     - 4
+     - 15.45 met
+     - 13.64 met
+     - -13.33 met
+     - -20.72 met
+     - 1
 
 Rows as judged
 --------------
@@ -628,46 +723,55 @@ The worst case of each row over its corners, as signoff reported it.
      - worst case
    * - s21_low
      - pass
-     - 14.8923 dB (at least 10) at slow_cold; 15 values from 14.892 to 20.723
+     - 15.2674 dB (at least 10) at slow_hot_bcs; 15 values from 15.267 to 20.586
    * - s21_high
      - pass
-     - 12.914 dB (at least 10) at slow_cold; 15 values from 12.914 to 19.712
+     - 13.7589 dB (at least 10) at slow_cold; 15 values from 13.759 to 20.665
    * - s11_low
      - pass
-     - -11.47 dB (at most -7) at slow_cold; 15 values from -32.747 to -11.47
+     - -13.5509 dB (at most -7) at slow_cold; 15 values from -27.147 to -13.551
    * - s11_high
      - pass
-     - -10.1041 dB (at most -7) at slow_cold; 15 values from -16.137 to -10.104
+     - -9.7105 dB (at most -7) at fast_hot_high; 15 values from -24.907 to -9.7105
    * - nf_low
-     - fail
-     - 5.0085 dB (at most 5) at slow_hot_bcs; 15 values from 3.1396 to 5.0085, 1 outside
+     - pass
+     - 4.3533 dB (at most 5) at slow_hot_bcs; 15 values from 2.5955 to 4.3533
    * - nf_high
      - pass
-     - 4.7141 dB (at most 5.5) at slow_hot_bcs; 15 values from 3.269 to 4.7141
+     - 3.5755 dB (at most 5.5) at slow_hot_bcs; 15 values from 2.3657 to 3.5755
    * - notch
      - pass
-     - 13.7471 dB (at least 10) at typical_hot_low; 4 values from 13.747 to 14.558
+     - 12.4992 dB (at least 10) at typical_hot_low; 4 values from 12.499 to 13.273
    * - k_factor
      - pass
-     - 1.4417 (at least 1) at fast_hot_high; 15 values from 1.4417 to 2.1146
+     - 1.6479 (at least 1) at fast_hot_high; 15 values from 1.6479 to 2.5161
    * - delta
      - pass
-     - 0.8602 (at most 1) at fast_hot_high; 15 values from 0.8129 to 0.8602
+     - 0.8625 (at most 1) at fast_hot_high; 15 values from 0.8119 to 0.8625
    * - power
      - fail
-     - 20.2963 mW (at least 0.01, at most 17) at typical_hot_high; 4 values from 8.1577 to 20.296, 1 outside
+     - 20.2962 mW (at least 0.01, at most 17) at typical_hot_high; 4 values from 8.1576 to 20.296, 1 outside
    * - startup
      - pass
-     - 150.7688 ns (at least 0, at most 1000) at fast_hot_high; 15 values from 150.77 to 235.68
+     - 151.8011 ns (at least 0, at most 1000) at fast_hot_high; 15 values from 151.8 to 236.08
    * - startup_held_state
      - pass
      - 0.0002 mV (at least 0, at most 10) at slow_cold_high; 15 values from 0.0002 to 0.0005
    * - startup_held_supply
      - pass
      - 0 % (at least 0, at most 5) at fast_hot_low; 15 values from 0 to 0.0004
+   * - s21_low_mismatch_slow_cold
+     - pass
+     - 15.0888 dB (at least 10) at slow_cold sample 7; 30 values from 15.089 to 15.903
    * - s21_high_mismatch_slow_cold
      - pass
-     - 12.2992 dB (at least 10) at slow_cold sample 13; 30 values from 12.299 to 13.419
+     - 13.2962 dB (at least 10) at slow_cold sample 7; 30 values from 13.296 to 14.218
+   * - s11_low_mismatch_slow_cold
+     - pass
+     - -12.913 dB (at most -7) at slow_cold sample 7; 30 values from -14.346 to -12.913
+   * - s11_high_mismatch_slow_cold
+     - pass
+     - -20.1145 dB (at most -7) at slow_cold sample 7; 30 values from -22.73 to -20.114
 
 Block benches
 -------------
@@ -699,7 +803,7 @@ block of the core, so it is not run here.
      - gate2_pf
    * - fast_hot_low
      - passed
-     - 5
+     - 6
      - 6.593
      - 8.167
      - 47.21
@@ -709,13 +813,13 @@ block of the core, so it is not run here.
      - 0.6037
      - 0.6746
      - 0.3576
-     - 5.79
-     - 6.565
-     - 0.2099
-     - 0.2671
+     - 3.29
+     - 8.185
+     - 0.585
+     - 0.2521
    * - slow_cold_bcs
      - passed
-     - 4
+     - 1
      - 3.237
      - 4.032
      - 34.32
@@ -725,13 +829,13 @@ block of the core, so it is not run here.
      - 0.6867
      - 0.7365
      - 0.2931
-     - 5.875
-     - 6.85
-     - 0.2039
-     - 0.2454
+     - 5.485
+     - 8.59
+     - 0.2105
+     - 0.2289
    * - slow_hot_bcs
      - passed
-     - 4
+     - 1
      - 5.291
      - 6.444
      - 40.31
@@ -741,13 +845,13 @@ block of the core, so it is not run here.
      - 0.6876
      - 0.7532
      - 0.2294
-     - 5.86
-     - 6.91
-     - 0.2049
-     - 0.2411
+     - 3.77
+     - 8.695
+     - 0.4456
+     - 0.2234
    * - fast_cold_wcs
      - passed
-     - 5
+     - 6
      - 4.371
      - 5.522
      - 41.56
@@ -757,13 +861,13 @@ block of the core, so it is not run here.
      - 0.6112
      - 0.6675
      - 0.6523
-     - 5.79
-     - 6.455
-     - 0.2099
-     - 0.2763
+     - 5.51
+     - 7.985
+     - 0.2086
+     - 0.2648
    * - fast_hot_wcs
      - passed
-     - 5
+     - 6
      - 6.552
      - 8.263
      - 47.03
@@ -773,10 +877,10 @@ block of the core, so it is not run here.
      - 0.6028
      - 0.6765
      - 0.6205
-     - 5.86
-     - 6.465
-     - 0.2049
-     - 0.2755
+     - 5.52
+     - 8.015
+     - 0.2078
+     - 0.2629
    * - typical_cold_low
      - passed
      - 3
@@ -789,10 +893,10 @@ block of the core, so it is not run here.
      - 0.6383
      - 0.689
      - 0.3665
-     - 5.835
-     - 6.74
-     - 0.2067
-     - 0.2535
+     - 5.495
+     - 8.415
+     - 0.2097
+     - 0.2385
    * - typical_hot_low
      - passed
      - 3
@@ -805,10 +909,10 @@ block of the core, so it is not run here.
      - 0.6322
      - 0.6986
      - 0.3201
-     - 5.875
-     - 6.75
-     - 0.2039
-     - 0.2527
+     - 5.39
+     - 8.445
+     - 0.218
+     - 0.2368
    * - typical_cold_high
      - passed
      - 3
@@ -821,10 +925,10 @@ block of the core, so it is not run here.
      - 0.6662
      - 0.7234
      - 0.5799
-     - 5.87
-     - 6.575
-     - 0.2042
-     - 0.2663
+     - 5.545
+     - 8.165
+     - 0.206
+     - 0.2533
    * - typical_hot_high
      - passed
      - 3
@@ -837,13 +941,13 @@ block of the core, so it is not run here.
      - 0.6623
      - 0.738
      - 0.53
-     - 5.925
-     - 6.585
-     - 0.2004
-     - 0.2655
+     - 3.285
+     - 8.19
+     - 0.5868
+     - 0.2518
    * - slow_hot_low
      - passed
-     - 4
+     - 1
      - 4.29
      - 5.302
      - 35.53
@@ -853,13 +957,13 @@ block of the core, so it is not run here.
      - 0.6626
      - 0.7247
      - 0.2786
-     - 5.93
-     - 6.92
-     - 0.2001
-     - 0.2404
+     - 5.58
+     - 8.69
+     - 0.2034
+     - 0.2236
    * - slow_cold_high
      - passed
-     - 4
+     - 1
      - 3.546
      - 4.472
      - 36.37
@@ -869,13 +973,13 @@ block of the core, so it is not run here.
      - 0.695
      - 0.7481
      - 0.5394
-     - 5.915
-     - 6.73
-     - 0.2011
-     - 0.2542
+     - 5.675
+     - 8.4
+     - 0.1966
+     - 0.2393
    * - slow_hot_high
      - passed
-     - 4
+     - 1
      - 5.543
      - 6.963
      - 41.42
@@ -885,13 +989,13 @@ block of the core, so it is not run here.
      - 0.6935
      - 0.7653
      - 0.487
-     - 5.965
-     - 6.74
-     - 0.1978
-     - 0.2535
+     - 5.655
+     - 8.42
+     - 0.198
+     - 0.2382
    * - fast_cold_low
      - passed
-     - 5
+     - 6
      - 4.164
      - 5.218
      - 40.27
@@ -901,13 +1005,13 @@ block of the core, so it is not run here.
      - 0.6063
      - 0.6607
      - 0.4023
-     - 5.76
-     - 6.54
-     - 0.2121
-     - 0.2692
+     - 5.315
+     - 8.13
+     - 0.2242
+     - 0.2555
    * - fast_hot_high
      - passed
-     - 5
+     - 6
      - 8.156
      - 10.25
      - 53.65
@@ -917,10 +1021,10 @@ block of the core, so it is not run here.
      - 0.6329
      - 0.7131
      - 0.5693
-     - 5.855
-     - 6.42
-     - 0.2053
-     - 0.2793
+     - 3.2
+     - 7.96
+     - 0.6184
+     - 0.2665
 
 .. list-table:: Output network (output_network)
    :header-rows: 1

@@ -2,11 +2,13 @@ Design notes
 ============
 
 These notes keep the runs that sizing rests on and each design failure met
-on the way, with its cause and fix. Every figure is from the schematic. The
-amplifier runs are ``signoff sim signoff/legwin.toml BENCH --corner CORNER``
-with the estimated wire loads, and the block runs are
-``scripts/run_block.py CORNER DECK`` on a bench of benches/blocks/. Each note
-names its run and the trim code.
+on the way, with its cause and fix. The amplifier runs are
+``signoff sim signoff/legwin.toml BENCH --corner CORNER``, which simulate the
+extracted core since the core was drawn, and the block runs are
+``scripts/run_block.py CORNER DECK`` on a bench of benches/blocks/, which
+simulate the schematic. Runs of the first cut used estimated wire loads in
+place of the drawn core. Each note names its run, its source (schematic,
+finger-by-finger form or extracted core) and the trim code.
 
 Inverter headroom
 -----------------
@@ -61,8 +63,8 @@ use the split PMOS gate at minimum length.
 Bias
 ----
 
-The loaded amplifier run (``scripts/run_block.py tt benches/blocks/amplifier.sp``)
-gives the stage bias at tt, code 3.
+The loaded amplifier run (``scripts/run_block.py tt benches/blocks/amplifier.sp``,
+schematic) gives the stage bias at tt, code 3.
 
 .. list-table:: Stage bias at tt
    :header-rows: 1
@@ -236,6 +238,214 @@ less, so the form was kept as the tuning model and the rest of the core was
 drawn. The copies hold no estimated wire loads, which the drawn core
 replaced, so these S11 figures differ from the rows of the whole signoff run.
 
+Schematic against extracted core
+--------------------------------
+
+The same design was signed off three ways with ``signoff run
+signoff/legwin.toml --only spec``: on the schematic (rfmode=1 devices with
+their fingers in one instance, no wire loads), on the finger-by-finger form
+(``make finger``), and on the extracted core (the whole run of the
+configuration, as in the README). The codes are 3 at tt, 1 at slow_cold and
+slow_hot, and 6 at fast_cold. Each cell gives the three figures in that
+order. The notch and power rows bind at tt only.
+
+.. list-table:: Each row on the schematic / the finger-by-finger form / the extracted core
+   :header-rows: 1
+
+   * - row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - S21 at 2.44 GHz (dB)
+     - 18.33 / 19.49 / 18.75
+     - 15.21 / 16.43 / 15.48
+     - 15.94 / 17.02 / 16.23
+     - 19.73 / 20.93 / 20.24
+   * - S21 at 5.25 GHz (dB)
+     - 15.60 / 18.57 / 17.97
+     - 11.86 / 14.53 / 13.76
+     - 13.29 / 15.91 / 15.31
+     - 17.06 / 20.40 / 19.72
+   * - S11, 2.40 to 2.48 GHz (dB)
+     - -35.98 / -26.73 / -23.24
+     - -17.04 / -19.01 / -13.55
+     - -18.71 / -20.10 / -14.93
+     - -20.52 / -16.68 / -24.39
+   * - S11, 5.15 to 5.35 GHz (dB)
+     - -11.79 / -11.48 / -15.32
+     - -16.53 / -19.66 / -21.29
+     - -15.01 / -17.16 / -24.91
+     - -9.82 / -8.38 / -10.90
+   * - NF at 2.44 GHz (dB)
+     - 3.83 / 3.29 / 3.36
+     - 3.58 / 3.15 / 3.24
+     - 4.58 / 4.03 / 4.13
+     - 3.12 / 2.62 / 2.68
+   * - NF at 5.25 GHz (dB)
+     - 3.67 / 2.77 / 2.93
+     - 3.32 / 2.55 / 2.69
+     - 4.25 / 3.33 / 3.48
+     - 3.10 / 2.25 / 2.41
+   * - notch (dB)
+     - 11.87 / 11.02 / 12.89
+     - 
+     - 
+     - 
+   * - K, lowest
+     - 2.01 / 1.54 / 1.96
+     - 2.38 / 1.91 / 2.52
+     - 2.40 / 1.89 / 2.47
+     - 1.78 / 1.35 / 1.70
+   * - \|delta\|, highest
+     - 0.845 / 0.846 / 0.845
+     - 0.812 / 0.813 / 0.812
+     - 0.812 / 0.813 / 0.812
+     - 0.864 / 0.864 / 0.864
+   * - power (mW)
+     - 13.60 / 13.60 / 13.60
+     - 
+     - 
+     - 
+   * - two-tone transient, smaller band gain (dB)
+     - 15.58 / 18.59 / 17.96
+     - 11.85 / 14.56 / 13.76
+     - 13.28 / 15.94 / 15.32
+     - 17.01 / 20.40 / 19.67
+   * - start-up settling (ns)
+     - 160.8 / 159.7 / 165.4
+     - 214.7 / 213.7 / 219.6
+     - 218.9 / 217.4 / 225.7
+     - 101.4 / 100.9 / 103.7
+
+The form follows the extracted core within 1 dB of S21 and 0.2 dB of NF.
+The schematic underestimates the gain at 5.25 GHz by 1.9 to 2.7 dB and
+overstates the NF by 0.3 to 0.8 dB, because its RF devices keep the
+per-instance gate resistance and the pre-layout overlap capacitance. S11
+differs most, because the drawn routing adds 15 to 50 fF on each RF net (in1
+17.5 fF, gate1 23.1 fF, out1 51.6 fF, in2 47.0 fF, out2 46.5 fF to vss in the
+extraction), which neither schematic holds. Every row keeps at least 3.76 dB
+of margin in S21 and 3.90 dB in S11 on the extracted core.
+
+Transistor two-tone
+-------------------
+
+The two-tone runs (benches/twotone_2g44.sp and benches/twotone_5g25.sp,
+tones 20 MHz apart at -30 dBm each, 100 ns FFT window after 50 ns) were made
+on the finger-by-finger form while tuning, at tt and slow_hot, as a record
+for the model's IIP3. They are not signed off and are not run in CI.
+
+.. list-table:: Transistor IIP3 on the finger-by-finger form
+   :header-rows: 1
+
+   * - design
+     - 2.44 GHz, tt
+     - 2.44 GHz, slow_hot
+     - 5.25 GHz, tt
+     - 5.25 GHz, slow_hot
+   * - R2 of 1 kohm, wire loads, codes 3 and 2
+     - -9.85 dBm
+     - -11.00 dBm
+     - -11.12 dBm
+     - -10.95 dBm
+   * - R2 of 500 ohm, codes 3 and 1 (the design)
+     - -9.62 dBm
+     - -11.03 dBm
+     - -10.32 dBm
+     - -10.45 dBm
+
+On the extracted core the 2.44 GHz run at slow_hot gave -10.95 dBm with R2 of
+1 kohm (code 2) and -10.34 dBm with R2 of 500 ohm (code 1), where the form
+without wire loads carries 0.7 dB more gain. The lower band at slow_hot is
+the weakest case, because the output network raises the swing at out2 there
+and the supply is 1.08 V. R2 was halved to 500 ohm for it, at a cost of
+0.7 dB of S21 at 2.44 GHz, which leaves 1.7 dB above the -12 dBm limit on the
+extracted core, short of the 2 dB aimed at. The 5.25 GHz band keeps about
+3.5 dB above its -14 dBm limit.
+
+Layout
+------
+
+The drawn core (``make gds``, build/gds/legwin_core.gds, built in CI and
+never committed) is one KLayout script a block under layout/, with
+layout/legwin_core.py placing the blocks and the core-level capacitors and
+writing every strap. Every device is a PCell of the kit's SG13_dev library.
+The signal runs left to right: rfin, CCin, stage 1, CCmid, stage 2, CCout,
+rfout, with the trim bank at the top right, and the four decoupling
+capacitors, their damping rppd and the reference along the bottom. The
+inductor terminals in1, gate1, in2, gate2 and bank leave at the top edge on
+TopMetal1 and TopMetal2, 8 um wide. The vdd and vss buses are 10 um wide on
+Metal2 and Metal3.
+
+.. figure:: legwin_core.png
+
+   The drawn core, written by ``make png`` (scripts/layout_png.py).
+
+.. list-table:: Matching and ties
+   :header-rows: 1
+
+   * - block
+     - what is matched, and how
+   * - reference
+     - mn1, mn2 and mn3 are nine units of w = 20 um, ng = 8 in one row,
+       B C B C A C B C B (A mn1, B mn2, C mn3), so both 1:4 pairs share one
+       centroid. mp1 and mp2 are two half units each, mp1 mp2 mp2 mp1.
+   * - stages
+     - R1 and R2 each sit between two dummy rppd of the same size with both
+       heads on vss, which LVS drops as shorted dummies. M1 has one tie strip
+       of its own, the only tie within 20 um of it.
+   * - trim bank
+     - the seven unit cmim in one row, D 2 1 2 0 2 1 2 D, with a dummy unit
+       on vss at each end. Each 98 um pull-up is two 49 um rppd in series.
+   * - every block
+     - ptap strips keep every N+ area within 20 um of a tie (LU.b), each
+       rppd has a tie beside it and every NWell has an ntap on vdd.
+
+``scripts/kit_rules.py`` measures LU.b and the wide-line spacing rules on the
+GDS in ``make test`` (``make rules``), as a check of the project's own beside
+the kit's DRC deck. It flags any part of an N+ area farther than 20 um from a
+tie, where the kit's deck flags an N+ area only when no part of it is near a
+tie.
+
+CI time
+-------
+
+The extracted core holds 344 MOS instances against 28 in the schematic,
+because every RF finger is a device, so the transients set the CI time. The
+times below are from the whole ``signoff run signoff/legwin.toml`` on the
+extracted core, on 8 cores with nothing else running, and are wall times of
+one run each.
+
+.. list-table:: Run times on the extracted core
+   :header-rows: 1
+
+   * - bench
+     - one run
+     - runs in CI
+   * - function (150 ns transient, 5 ps step)
+     - 565 to 577 s
+     - 4
+   * - startup_slow (1 ms ramp, 30 ns step)
+     - 380 to 392 s
+     - 4
+   * - startup, startup_held (3 us)
+     - 37 to 49 s
+     - 8, and 4 more for the start-up fault
+   * - sparam
+     - 7 s
+     - 4, 30 mismatch samples, 4 for the bank fault and 4 for the drawn core
+   * - noise
+     - 3 s
+     - 4
+
+The models configuration took 639 s in all (586 s for the rows, 52 s for the
+faults) and the drawn core's configuration 21 s, so CI is budgeted at about
+12 minutes of sign-off after the tests and the GDS build, within the
+30-minute aim. The function runs are the longest serial step. The 1 ms ramp
+first ran with a 10 ns step and took over 20 minutes a corner (see Failures
+and fixes). The transistor two-tones, the crossings and longer mismatch runs
+are make targets outside CI.
+
 Failures and fixes
 ------------------
 
@@ -285,7 +495,28 @@ Slow supply ramp at slow_cold
    step limit. A run with trapezoidal integration and one with a 10 ns limit
    both finished and agree within 0.1 mV, and neither shows ringing near that
    point, so the failure was the integration and not the circuit. The slow
-   ramp bench uses a 10 ns limit.
+   ramp bench then used a 10 ns limit.
+
+Slow supply ramp on the extracted core
+   With the 10 ns limit the startup_slow run took more than 20 minutes a
+   corner on the extracted core, and two corners were ended before they
+   finished. Trapezoidal integration with a 100 ns limit stopped with a time
+   step too small at 0.54 ms (slow_cold, code 1, node trim2). Gear with a
+   30 ns limit finishes in about 6.5 minutes a corner and ends at the
+   running operating point (0.0004 mV at slow_cold), so the bench uses it.
+
+Held start-up on the extracted core
+   The held start-up bench set ``.ic`` on the reference's inner nets by their
+   schematic names (xreference.nbias), which the flat extracted netlist
+   spells xreference_nbias, and every run stopped with an .ic syntax error.
+   nbias and pbias are now ports of the reference and nets of the core, so
+   one name reaches them on both netlists.
+
+Faults without a build
+   The first extracted run left both circuit faults uncaught, because their
+   entries had no build key and the copy's GDS kept the fixed capacitor and
+   ms1. Both entries now rebuild the GDS with ``make gds``, and their patches
+   change the schematic and the layout script together.
 
 Supply impedance
    The benches feed the supply through 1 nH and 0.5 ohm, the largest supply

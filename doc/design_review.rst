@@ -189,7 +189,7 @@ steps that follow it. Figures are from the runs named in each row.
      - medium
      - One code per process. ``make trim`` sweeps the eight codes over every
        locked corner of each process on the extracted core and keeps the
-       code with the largest worst margin (tt 3, ss 1, ff 5).
+       code with the largest worst margin (tt 3, ss 1, ff 6).
      - The crossings of each process's code at 1.08 and 1.32 V and at -40 and
        85 C, in the crossings record.
    * - R3
@@ -197,7 +197,10 @@ steps that follow it. Figures are from the runs named in each row.
      - medium
      - 30 fixed-seed mismatch samples of sparam at slow_cold on the extracted
        core run outside CI with the crossings.
-     - The mismatch table of the crossings record.
+     - The mismatch table of the crossings record: at slow_cold, code 1,
+       S21 is 15.09 to 15.90 dB at 2.44 GHz and 13.30 to 14.22 dB at
+       5.25 GHz, and S11 is -14.35 to -12.91 dB and -22.73 to -20.11 dB in
+       the two bands over the 30 samples on the extracted core.
 
 Second review of the plan
 -------------------------
@@ -225,7 +228,9 @@ second time with short runs on copies of the first cut.
        leaves spice/trim_bank.spice and layout/trim_bank.py together, and
        ms1 leaves spice/reference.spice and layout/reference.py together.
      - The faults check of ``signoff run signoff/legwin.toml`` on the
-       extracted core.
+       extracted core: the notch falls to -1.10 dB at tt, code 3, and the
+       held start-up ends 549.2 mV from the running state at fast_cold,
+       code 6 (3 of 4 corners dead).
    * - S2
      - Transients of the extracted core run far longer, because every RF
        finger is a device (344 MOS instances in the extracted core against 28 in the
@@ -250,7 +255,9 @@ second time with short runs on copies of the first cut.
      - The layout fault lives in the configuration of the drawn core, with
        build = "make gds", and is caught by the project's own LU.b measure
        as a command fault.
-     - The faults check of ``signoff run signoff/legwin_core.toml``.
+     - The faults check of ``signoff run signoff/legwin_core.toml``: with
+       M1's tie strip gone the measure reports four N+ areas of M1, the
+       worst 28.11 um from a tie, and exits 1.
    * - S5
      - As R1, from the side of the rows watched: gate resistance, Re(Zin)
        and S11 at 5.35 GHz move with extraction, not only Cgs.

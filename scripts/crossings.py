@@ -38,7 +38,6 @@ CROSSINGS = [
     "typical_hot_low",
     "typical_cold_high",
     "typical_hot_high",
-    "slow_hot_low",
     "slow_cold_high",
     "slow_hot_high",
     "fast_cold_low",
@@ -91,17 +90,15 @@ def crossing_rows(limits, config):
             entry["reason"] = TYPICAL_ONLY_REASON
         rows.append(entry)
 
-    mismatch = next(row for row in limits["spec"] if row["figure"] == "sparam.s21_5g25_db" and not row.get("samples"))
-    rows.append({
-        "name": f"s21_high_mismatch_{MISMATCH_CORNER}",
-        "figure": mismatch["figure"],
-        "min": mismatch["min"],
-        "unit": mismatch["unit"],
-        "samples": SAMPLES,
-        "corners": [MISMATCH_CORNER],
-        "reason": "mismatch at the locked corner with the least S21 margin",
-        "about": f"S21 at 5.25 GHz in every mismatch sample at {MISMATCH_CORNER}",
-    })
+    # every locked mismatch row again at the weakest locked corner
+    for row in limits["spec"]:
+        if not row.get("samples"):
+            continue
+        entry = {key: value for key, value in row.items() if key not in ("corners", "reason", "about")}
+        entry.update(name=f"{row['name']}_{MISMATCH_CORNER}", samples=SAMPLES, corners=[MISMATCH_CORNER],
+                     reason="mismatch at the locked corner with the least S21 and S11 margin",
+                     about=f"{row.get('about', row['name'])}, at {MISMATCH_CORNER}")
+        rows.append(entry)
     return rows
 
 
@@ -315,7 +312,8 @@ def bench_tables(report_folder, config, source):
                         missed.append((bench, corner, row["name"], figure_text(value), limit_text(row)))
             code = trim_code(report_folder, bench, corner)
             cells.append(code if code is not None else "not printed")
-            netlists = {found[name][1] for name in found if found[name]}
+            # signoff calls the netlist that the configuration names "configured"
+            netlists = {source if found[name][1] == "configured" else found[name][1] for name in found if found[name]}
             cells.append(", ".join(sorted(netlists)) if netlists else source)
             lines.append(cells)
         tables[bench] = (header, lines)
@@ -324,19 +322,22 @@ def bench_tables(report_folder, config, source):
 
 def mismatch_table(report_folder, config):
     values = read_values(report_folder)
-    row = next(row for row in config["spec"] if row.get("samples"))
-    corner = row["corners"][0]
+    rows = [row for row in config["spec"] if row.get("samples")]
+    if not rows:
+        raise CrossingsError("the configuration has no mismatch row")
+    corner = rows[0]["corners"][0]
     lines = []
-    for sample in range(1, row["samples"] + 1):
+    for sample in range(1, rows[0]["samples"] + 1):
         where = f"{corner} sample {sample}"
-        found = values.get((row["name"], where))
-        code = trim_code(report_folder, row["figure"].split(".")[0], where)
-        if found is None:
-            lines.append([str(sample), "no figure", "not printed" if code is None else code])
-        else:
-            lines.append([str(sample), f"{figure_text(found[0])} {judge(found[0], row)}",
-                          "not printed" if code is None else code])
-    return row, lines
+        cells = [str(sample)]
+        for row in rows:
+            found = values.get((row["name"], where))
+            cells.append("no figure" if found is None else f"{figure_text(found[0])} {judge(found[0], row)}")
+        code = trim_code(report_folder, rows[0]["figure"].split(".")[0], where)
+        cells.append("not printed" if code is None else code)
+        lines.append(cells)
+    header = ["sample"] + [row["figure"].split(".", 1)[1] for row in rows] + ["trim code"]
+    return rows, corner, header, lines
 
 
 def list_table(title, header, lines):
@@ -439,7 +440,8 @@ def write_doc(report_folder=REPORT, config_path=CONFIG, blocks_path=BUILD / "blo
     text.append(paragraph(
         "Exact repeats of a locked corner (ss at 1.08 V and -40 C with wcs passives, ff at 1.32 V and -40 C with "
         "bcs passives) are left out, and the ff crossing at 1.08 V and 85 C with bcs passives is run once, as "
-        "fast_hot_low. slow_hot_low differs from the locked slow_hot only in its trim code."))
+        "fast_hot_low. ss at 1.08 V and 85 C with wcs passives is the locked slow_hot, whose code is the ss code, "
+        "so it is left out too."))
     header, lines = crossing_table(config)
     text.append(list_table("Crossings", header, lines))
 
@@ -457,13 +459,14 @@ def write_doc(report_folder=REPORT, config_path=CONFIG, blocks_path=BUILD / "blo
             text.append(list_table(titles[bench], header, lines))
 
     if any(row.get("samples") for row in config["spec"]):
-        row, lines = mismatch_table(report_folder, config)
-        corner = row["corners"][0]
+        rows, corner, header, lines = mismatch_table(report_folder, config)
         text.append(f"Mismatch at {corner}\n" + "-" * len(f"Mismatch at {corner}") + "\n")
         text.append(paragraph(
-            f"{row['samples']} fixed-seed mismatch samples of the sparam bench run at {corner}, with the kit's "
-            f"mismatch model sections of that corner, and S21 at 5.25 GHz is judged against {limit_text(row)}."))
-        text.append(list_table(f"S21 at 5.25 GHz, {corner} samples", ["sample", "s21_5g25_db", "trim code"], lines))
+            f"{rows[0]['samples']} fixed-seed mismatch samples of the sparam bench run at {corner}, with the "
+            "kit's mismatch model sections of that corner, and each figure is judged against the limit of its "
+            "locked mismatch row (" + ", ".join(f"{row['figure'].split('.', 1)[1]} {limit_text(row)}"
+                                               for row in rows) + ")."))
+        text.append(list_table(f"Mismatch samples at {corner}", header, lines))
 
     text.append("Rows as judged\n--------------\n")
     text.append("The worst case of each row over its corners, as signoff reported it.\n")

@@ -31,7 +31,6 @@ CORNERS = {
     "typical_hot_low": ("tt", 1.08, 85, "typ", 0),
     "typical_cold_high": ("tt", 1.32, -40, "typ", 0),
     "typical_hot_high": ("tt", 1.32, 85, "typ", 0),
-    "slow_hot_low": ("ss", 1.08, 85, "wcs", 1),
     "slow_cold_high": ("ss", 1.32, -40, "wcs", 1),
     "slow_hot_high": ("ss", 1.32, 85, "wcs", 1),
     "fast_cold_low": ("ff", 1.08, -40, "bcs", 3),

@@ -4,7 +4,7 @@ Legwin is a concurrent 2.4/5.2 GHz low-noise amplifier for IHP SG13G2 at
 1.2 V. Two current-reuse CMOS inverters with resistive shunt-shunt feedback
 give a wideband gain, and gate peaking carries it past the 5.2 GHz band. An
 L1-L2-C2 network at the output adds the 2.4 GHz band and a notch at 3.5 GHz,
-and C2 is a 3-bit MIM bank whose code is chosen per corner. Both bands are
+and C2 is a 3-bit MIM bank whose code is chosen per process. Both bands are
 amplified at once. The PMOS gate of each inverter is split off through a MIM
 capacitor and biased from a constant-gm reference, so the stages keep their
 gain at 1.08 V and -40 C.
@@ -29,41 +29,58 @@ gain at 1.08 V and -40 C.
 
 ## Results
 
-Every figure below is from the schematic of the core with estimated wire
-loads, lumped inductors of Q = 10 and a supply fed through 1 nH and 0.5 ohm,
-made by `signoff run signoff/legwin.toml` (the whole configuration). Each
-column heads its corner with the trim code used there. Nothing has been
-extracted yet.
+Every figure below is from the extracted layout of the core (capacitance
+extraction, every RF finger a device of its own) with lumped inductors of
+Q = 10, 50 ohm ports behind 100 fF pads and a supply fed through 1 nH and
+0.5 ohm. It was made by `signoff run signoff/legwin.toml` (the whole
+configuration) on the core that `make gds` draws. Each column heads its corner
+with the trim code used there.
 
-| figure | limit | tt, code 3 | slow_cold, code 4 | slow_hot, code 3 | fast_cold, code 5 |
+| figure | limit | tt, code 3 | slow_cold, code 1 | slow_hot, code 1 | fast_cold, code 6 |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | ≥ 10 dB | 18.86 dB | 15.04 dB | 16.09 dB | 20.48 dB |
-| S21 at 5.25 GHz | ≥ 10 dB | 15.45 dB | 11.59 dB | 13.00 dB | 17.14 dB |
-| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −13.89 dB | −9.57 dB | −10.50 dB | −19.04 dB |
-| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −12.05 dB | −8.90 dB | −9.99 dB | −14.30 dB |
-| NF at 2.44 GHz | ≤ 5 dB | 3.72 dB | 3.50 dB | 4.49 dB | 3.01 dB |
-| NF at 5.25 GHz | ≤ 5.5 dB | 3.85 dB | 3.63 dB | 4.59 dB | 3.16 dB |
-| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 14.70 dB | 12.07 dB | 13.07 dB | 14.63 dB |
-| K, 0.1 to 15 GHz, lowest | > 1 | 2.26 | 2.66 | 2.74 | 1.91 |
-| \|delta\|, 0.1 to 15 GHz, highest | < 1 | 0.831 | 0.799 | 0.802 | 0.854 |
-| two-tone transient, smaller band gain | ≥ 10 dB | 15.45 dB | 11.59 dB | 13.00 dB | 17.14 dB |
-| power | ≤ 17 mW at tt | 13.60 mW | 6.39 mW | 10.57 mW | 16.41 mW |
-| start-up settling, 100 ns ramp | ≤ 1000 ns | 162.7 ns | 217.2 ns | 221.1 ns | 102.7 ns |
-| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0002 mV, 0.0003% | 0.0005 mV, 0% | 0.0005 mV, 0% | 0.0004 mV, 0.0003% |
-| band gain balance, stretch | ≤ 2 dB at tt | 3.42 dB, missed | 3.45 dB | 3.09 dB | 3.33 dB |
+| S21 at 2.44 GHz | ≥ 10 dB | 18.75 dB | 15.48 dB | 16.23 dB | 20.24 dB |
+| S21 at 5.25 GHz | ≥ 10 dB | 17.97 dB | 13.76 dB | 15.31 dB | 19.72 dB |
+| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −23.24 dB | −13.55 dB | −14.93 dB | −24.39 dB |
+| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −15.32 dB | −21.29 dB | −24.91 dB | −10.90 dB |
+| NF at 2.44 GHz | ≤ 5 dB | 3.36 dB | 3.24 dB | 4.13 dB | 2.68 dB |
+| NF at 5.25 GHz | ≤ 5.5 dB | 2.93 dB | 2.69 dB | 3.48 dB | 2.41 dB |
+| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 12.89 dB | | | |
+| K, 0.1 to 15 GHz, lowest | > 1 | 1.96 | 2.52 | 2.47 | 1.70 |
+| \|delta\|, 0.1 to 15 GHz, highest | < 1 | 0.845 | 0.812 | 0.813 | 0.864 |
+| two-tone transient, smaller band gain | ≥ 10 dB | 17.96 dB | 13.76 dB | 15.33 dB | 19.67 dB |
+| power | ≤ 17 mW at tt | 13.60 mW | | | |
+| start-up settling, 100 ns ramp | ≤ 1000 ns | 165.4 ns | 219.6 ns | 225.7 ns | 103.7 ns |
+| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0005 mV, 0.0003% | 0.0004 mV, 0.0001% | 0.0004 mV, 0% | 0.0005 mV, 0.0002% |
+| band gain balance, stretch | ≤ 2 dB at tt | 0.79 dB, met | | | |
 
 ![S21 and S11 at each corner](doc/sparam.png)
 
 The plot is made by `make plot` from the sparam runs of the same signoff run.
 The three start-up runs are a 100 ns ramp, a 1 ms ramp, and a release of the
-reference from its zero-current state at full supply. The 30 mismatch samples
-at tt, code 3, with a fixed seed, give S21 of 18.35 to 19.17 dB at 2.44 GHz and
-14.80 to 15.80 dB at 5.25 GHz, and S11 of −14.57 to −12.90 dB and −12.46 to
-−11.41 dBin the two bands. The notch and power rows bind at tt only. Of the
-stretch rows, which gate nothing, NF at 2.44 GHz is met (3.72 dB against
-4 dB at tt) and the gain balance is missed. IIP3 in both bands and the model's agreement with
-the transistors wait for the Verilog-A model. The open items are listed, with
-their reasons, in `signoff/pending`, which CI prints.
+reference from its zero-current state at full supply. The 30 fixed-seed
+mismatch samples at tt, code 3, on the extracted core give S21 of 18.53 to
+19.04 dB at 2.44 GHz and 17.66 to 18.29 dB at 5.25 GHz, and S11 of −25.70 to
+−21.84 dB and −16.15 to −14.34 dB in the two bands. The notch and power rows
+bind at tt only. Both stretch rows are met: NF at 2.44 GHz is 3.36 dB against
+4 dB, and the band gains are 0.79 dB apart against 2 dB. IIP3 in both bands
+and the model's agreement with the transistors wait for the Verilog-A model.
+The crossings of supply, temperature and process outside the four corners are
+recorded in doc/crossings.rst. The open items are listed, with their reasons,
+in `signoff/pending`, which CI prints.
+
+`signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the same core:
+zero DRC errors in the kit's deck, an LVS match of 58 devices and 14 ports,
+and S21 at 5.25 GHz of 17.97, 13.76, 15.31 and 19.72 dB at tt, slow_cold,
+slow_hot and fast_cold (codes 3, 1, 1 and 6) on the extracted core.
+
+| drawn core | value | run |
+|---|---|---|
+| legwin_core.area_um2 | 90,592 um² (541.2 by 167.4 um) | `signoff run signoff/legwin_core.toml` |
+| legwin_core.wiring_fF | 1,501 fF | `signoff run signoff/legwin_core.toml` |
+
+![The drawn core](doc/legwin_core.png)
+
+The layout picture is written by `make png`.
 
 ## Use
 
@@ -77,27 +94,35 @@ their reasons, in `signoff/pending`, which CI prints.
 
 The core `legwin_core` adds the inductor terminals in1 and gate1 (L3), in2 and
 gate2 (L4), and bank (L2). L1 to L4 stay outside the core. The trim codes are
-a table in `spice/trim.spice`, keyed by corner and written by `make trim`.
+a table in `spice/trim.spice`, one code per process, written by `make trim`
+from a sweep of the eight codes over every corner of each process on the
+extracted core. A die is trimmed once at test with the code of its process
+and then keeps it over the whole supply and temperature range.
 
-| corner | process | supply | temperature | trim code |
-|---|---|---|---|---|
-| tt | tt | 1.2 V | 27 C | 3 |
-| slow_cold | ss, passives wcs | 1.08 V | −40 C | 4 |
-| slow_hot | ss, passives wcs | 1.08 V | 85 C | 3 |
-| fast_cold | ff, passives bcs | 1.32 V | −40 C | 5 |
+| process | corners | trim code |
+|---|---|---|
+| tt | tt (1.2 V, 27 C) | 3 |
+| ss, passives wcs | slow_cold (1.08 V, −40 C), slow_hot (1.08 V, 85 C) | 1 |
+| ff, passives bcs | fast_cold (1.32 V, −40 C) | 6 |
 
 ## Building and testing
 
     make          # typical benches, then the results table
-    make test     # reducer tests, then signoff run on every configuration in signoff/
-    make trim     # sweeps the eight codes at each corner, rewrites spice/trim.spice
+    make test     # reducer and rule tests, the drawn core, its rule measures, then signoff run on every configuration
+    make gds      # build/gds/legwin_core.gds from the layout scripts
+    make rules    # own LU.b and wide-line spacing measures on the drawn core
+    make trim     # sweeps the eight codes over each process, rewrites spice/trim.spice
+    make finger   # the finger-by-finger form of the schematic in build/finger
+    make crossings  # crossings outside CI, written to doc/crossings.rst
     make plot     # doc/sparam.png from the sparam runs of the last signoff run
+    make png      # doc/legwin_core.png from the drawn core
     make cases    # rewrites the ngspice layout cases of the reducer tests
 
 `.ci/run` installs the Python requirements and runs `make test`.
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with the packages of `requirements.txt`, and `signoff`, the sign-off command,
+The project needs ngspice 45, KLayout with the kit's PCells, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`
+(the `klayout` module among them), and `signoff`, the sign-off command,
 which runs every bench at each corner and judges the figures against the
 specification's limits. Only a last line of SIGNOFF PASS is signed off. While
 items stay in `signoff/pending`, the run ends SIGNOFF OPEN.
@@ -106,10 +131,11 @@ items stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 | path | contents |
 |---|---|
-| spice/ | the core and its blocks, one subcircuit a file, inductors, wire loads, trim table |
-| benches/ | ngspice decks for sparam, noise, function and the three start-up runs; block benches in benches/blocks/ |
+| spice/ | the core and its blocks, one subcircuit a file, inductors, trim table |
+| layout/ | KLayout scripts of the drawn core, one a block, and the script that assembles them |
+| benches/ | ngspice decks for sparam, noise, function, the three start-up runs and the two-tone runs; block benches in benches/blocks/ |
 | reducers/ | Python reducers from ngspice output to figures |
 | tests/ | reducer tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| scripts/ | trim sweep, block bench runner, results table, S-parameter plot |
+| scripts/ | trim sweep, finger-by-finger form, crossings, kit rule measures, block bench runner, results table, plots |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design notes and design review |
+| doc/ | design notes, design review, crossings record and plots |
