@@ -7,7 +7,7 @@ BENCHES := sparam noise function startup startup_slow startup_held
 all: typical
 
 # typical benches and the results table
-typical: build
+typical: build gds
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/legwin.toml $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 || exit 1; \
 	done

@@ -19,8 +19,9 @@ Corners
 
 Exact repeats of a locked corner (ss at 1.08 V and -40 C with wcs passives, ff
 at 1.32 V and -40 C with bcs passives) are left out, and the ff crossing at
-1.08 V and 85 C with bcs passives is run once, as fast_hot_low. slow_hot_low
-differs from the locked slow_hot only in its trim code.
+1.08 V and 85 C with bcs passives is run once, as fast_hot_low. ss at 1.08 V
+and 85 C with wcs passives is the locked slow_hot, whose code is the ss code,
+so it is left out too.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -95,13 +96,6 @@ differs from the locked slow_hot only in its trim code.
      - typ
      - 0
      - crossing
-   * - slow_hot_low
-     - ss
-     - 1.08
-     - 85
-     - wcs
-     - 1
-     - crossing
    * - slow_cold_high
      - ss
      - 1.32
@@ -144,8 +138,11 @@ Whole LNA
 Of the 17 rows, 16 were met at every corner, and power was not. A cell gives
 the figure and whether it meets the limit named in its column. The notch and
 power rows are judged at the tt crossings alone, because the specification
-bounds them at typical only. The slow_cold row repeats a locked corner, which
-the configuration holds for its mismatch samples.
+bounds them at typical only. Typical is 1.2 V and 27 C, which no crossing
+repeats, so a power figure above 17 mW at a tt crossing misses no row of the
+specification. It is listed in signoff/pending for the power over the supply
+and temperature range. The slow_cold row repeats a locked corner, which the
+configuration holds for its mismatch samples.
 
 .. list-table:: S-parameters (sparam)
    :header-rows: 1
@@ -169,7 +166,7 @@ the configuration holds for its mismatch samples.
      - 1.982 met
      - 0.8565 met
      - 6
-     - configured
+     - extracted
    * - slow_cold_bcs
      - 15.61 met
      - 14.76 met
@@ -179,7 +176,7 @@ the configuration holds for its mismatch samples.
      - 2.349 met
      - 0.8539 met
      - 1
-     - configured
+     - extracted
    * - slow_hot_bcs
      - 15.27 met
      - 15.54 met
@@ -189,7 +186,7 @@ the configuration holds for its mismatch samples.
      - 2.449 met
      - 0.8495 met
      - 1
-     - configured
+     - extracted
    * - fast_cold_wcs
      - 19.46 met
      - 18.58 met
@@ -199,7 +196,7 @@ the configuration holds for its mismatch samples.
      - 1.879 met
      - 0.8327 met
      - 6
-     - configured
+     - extracted
    * - fast_hot_wcs
      - 20.18 met
      - 19.77 met
@@ -209,7 +206,7 @@ the configuration holds for its mismatch samples.
      - 1.818 met
      - 0.8322 met
      - 6
-     - configured
+     - extracted
    * - typical_cold_low
      - 16.63 met
      - 15.46 met
@@ -219,7 +216,7 @@ the configuration holds for its mismatch samples.
      - 2.286 met
      - 0.8392 met
      - 3
-     - configured
+     - extracted
    * - typical_hot_low
      - 17.19 met
      - 16.89 met
@@ -229,7 +226,7 @@ the configuration holds for its mismatch samples.
      - 2.241 met
      - 0.8376 met
      - 3
-     - configured
+     - extracted
    * - typical_cold_high
      - 19.3 met
      - 18.1 met
@@ -239,7 +236,7 @@ the configuration holds for its mismatch samples.
      - 1.903 met
      - 0.8482 met
      - 3
-     - configured
+     - extracted
    * - typical_hot_high
      - 19.83 met
      - 19.24 met
@@ -249,17 +246,7 @@ the configuration holds for its mismatch samples.
      - 1.841 met
      - 0.8469 met
      - 3
-     - configured
-   * - slow_hot_low
-     - 16.23 met
-     - 15.31 met
-     - -14.93 met
-     - -24.91 met
-     - tt only
-     - 2.469 met
-     - 0.8125 met
-     - 1
-     - configured
+     - extracted
    * - slow_cold_high
      - 18.44 met
      - 16.68 met
@@ -269,7 +256,7 @@ the configuration holds for its mismatch samples.
      - 2.075 met
      - 0.8266 met
      - 1
-     - configured
+     - extracted
    * - slow_hot_high
      - 19.03 met
      - 17.82 met
@@ -279,7 +266,7 @@ the configuration holds for its mismatch samples.
      - 2.018 met
      - 0.8261 met
      - 1
-     - configured
+     - extracted
    * - fast_cold_low
      - 17.87 met
      - 17.39 met
@@ -289,7 +276,7 @@ the configuration holds for its mismatch samples.
      - 2.014 met
      - 0.8588 met
      - 6
-     - configured
+     - extracted
    * - fast_hot_high
      - 20.59 met
      - 20.66 met
@@ -299,7 +286,7 @@ the configuration holds for its mismatch samples.
      - 1.648 met
      - 0.8625 met
      - 6
-     - configured
+     - extracted
    * - slow_cold
      - 15.48 met
      - 13.76 met
@@ -309,7 +296,7 @@ the configuration holds for its mismatch samples.
      - 2.516 met
      - 0.8119 met
      - 1
-     - configured
+     - extracted
 
 .. list-table:: Noise figure (noise)
    :header-rows: 1
@@ -323,77 +310,72 @@ the configuration holds for its mismatch samples.
      - 3.844 met
      - 3.367 met
      - 6
-     - configured
+     - extracted
    * - slow_cold_bcs
      - 3.304 met
      - 2.686 met
      - 1
-     - configured
+     - extracted
    * - slow_hot_bcs
      - 4.353 met
      - 3.575 met
      - 1
-     - configured
+     - extracted
    * - fast_cold_wcs
      - 2.595 met
      - 2.366 met
      - 6
-     - configured
+     - extracted
    * - fast_hot_wcs
      - 3.413 met
      - 3.145 met
      - 6
-     - configured
+     - extracted
    * - typical_cold_low
      - 3.1 met
      - 2.606 met
      - 3
-     - configured
+     - extracted
    * - typical_hot_low
      - 3.983 met
      - 3.407 met
      - 3
-     - configured
+     - extracted
    * - typical_cold_high
      - 2.762 met
      - 2.423 met
      - 3
-     - configured
+     - extracted
    * - typical_hot_high
      - 3.637 met
      - 3.23 met
      - 3
-     - configured
-   * - slow_hot_low
-     - 4.125 met
-     - 3.484 met
-     - 1
-     - configured
+     - extracted
    * - slow_cold_high
      - 2.836 met
      - 2.451 met
      - 1
-     - configured
+     - extracted
    * - slow_hot_high
      - 3.724 met
      - 3.258 met
      - 1
-     - configured
+     - extracted
    * - fast_cold_low
      - 2.95 met
      - 2.542 met
      - 6
-     - configured
+     - extracted
    * - fast_hot_high
      - 3.558 met
      - 3.236 met
      - 6
-     - configured
+     - extracted
    * - slow_cold
      - 3.243 met
      - 2.692 met
      - 1
-     - configured
+     - extracted
 
 .. list-table:: Start-up from the held reference (startup_held)
    :header-rows: 1
@@ -411,105 +393,98 @@ the configuration holds for its mismatch samples.
      - 0.0004 met
      - 0 met
      - 6
-     - configured
+     - extracted
    * - slow_cold_bcs
      - tt only
      - 167.2 met
      - 0.0004 met
      - 0 met
      - 1
-     - configured
+     - extracted
    * - slow_hot_bcs
      - tt only
      - 157.1 met
      - 0.0005 met
      - 0.0001 met
      - 1
-     - configured
+     - extracted
    * - fast_cold_wcs
      - tt only
      - 212.2 met
      - 0.0003 met
      - 0.0003 met
      - 6
-     - configured
+     - extracted
    * - fast_hot_wcs
      - tt only
      - 208.9 met
      - 0.0005 met
      - 0.0001 met
      - 6
-     - configured
+     - extracted
    * - typical_cold_low
      - 8.158 met
      - 193 met
      - 0.0004 met
      - 0 met
      - 3
-     - configured
+     - extracted
    * - typical_hot_low
      - 13.06 met
      - 182.4 met
      - 0.0005 met
      - 0.0004 met
      - 3
-     - configured
+     - extracted
    * - typical_cold_high
      - 13.32 met
      - 185.2 met
      - 0.0004 met
      - 0.0002 met
      - 3
-     - configured
+     - extracted
    * - typical_hot_high
      - 20.3 missed
      - 180.9 met
      - 0.0004 met
      - 0.0001 met
      - 3
-     - configured
-   * - slow_hot_low
-     - tt only
-     - 217.5 met
-     - 0.0004 met
-     - 0 met
-     - 1
-     - configured
+     - extracted
    * - slow_cold_high
      - tt only
      - 224.4 met
      - 0.0002 met
      - 0 met
      - 1
-     - configured
+     - extracted
    * - slow_hot_high
      - tt only
      - 217.3 met
      - 0.0003 met
      - 0.0002 met
      - 1
-     - configured
+     - extracted
    * - fast_cold_low
      - tt only
      - 154.5 met
      - 0.0004 met
      - 0 met
      - 6
-     - configured
+     - extracted
    * - fast_hot_high
      - tt only
      - 151.8 met
      - 0.0004 met
      - 0.0002 met
      - 6
-     - configured
+     - extracted
    * - slow_cold
      - tt only
      - 236.1 met
      - 0.0004 met
      - 0.0001 met
      - 1
-     - configured
+     - extracted
 
 Mismatch at slow_cold
 ---------------------
@@ -723,43 +698,43 @@ The worst case of each row over its corners, as signoff reported it.
      - worst case
    * - s21_low
      - pass
-     - 15.2674 dB (at least 10) at slow_hot_bcs; 15 values from 15.267 to 20.586
+     - 15.2674 dB (at least 10) at slow_hot_bcs; 14 values from 15.267 to 20.586
    * - s21_high
      - pass
-     - 13.7589 dB (at least 10) at slow_cold; 15 values from 13.759 to 20.665
+     - 13.7589 dB (at least 10) at slow_cold; 14 values from 13.759 to 20.665
    * - s11_low
      - pass
-     - -13.5509 dB (at most -7) at slow_cold; 15 values from -27.147 to -13.551
+     - -13.5509 dB (at most -7) at slow_cold; 14 values from -27.147 to -13.551
    * - s11_high
      - pass
-     - -9.7105 dB (at most -7) at fast_hot_high; 15 values from -24.907 to -9.7105
+     - -9.7105 dB (at most -7) at fast_hot_high; 14 values from -21.4 to -9.7105
    * - nf_low
      - pass
-     - 4.3533 dB (at most 5) at slow_hot_bcs; 15 values from 2.5955 to 4.3533
+     - 4.3533 dB (at most 5) at slow_hot_bcs; 14 values from 2.5955 to 4.3533
    * - nf_high
      - pass
-     - 3.5755 dB (at most 5.5) at slow_hot_bcs; 15 values from 2.3657 to 3.5755
+     - 3.5755 dB (at most 5.5) at slow_hot_bcs; 14 values from 2.3657 to 3.5755
    * - notch
      - pass
      - 12.4992 dB (at least 10) at typical_hot_low; 4 values from 12.499 to 13.273
    * - k_factor
      - pass
-     - 1.6479 (at least 1) at fast_hot_high; 15 values from 1.6479 to 2.5161
+     - 1.6479 (at least 1) at fast_hot_high; 14 values from 1.6479 to 2.5161
    * - delta
      - pass
-     - 0.8625 (at most 1) at fast_hot_high; 15 values from 0.8119 to 0.8625
+     - 0.8625 (at most 1) at fast_hot_high; 14 values from 0.8119 to 0.8625
    * - power
      - fail
      - 20.2962 mW (at least 0.01, at most 17) at typical_hot_high; 4 values from 8.1576 to 20.296, 1 outside
    * - startup
      - pass
-     - 151.8011 ns (at least 0, at most 1000) at fast_hot_high; 15 values from 151.8 to 236.08
+     - 151.8011 ns (at least 0, at most 1000) at fast_hot_high; 14 values from 151.8 to 236.08
    * - startup_held_state
      - pass
-     - 0.0002 mV (at least 0, at most 10) at slow_cold_high; 15 values from 0.0002 to 0.0005
+     - 0.0002 mV (at least 0, at most 10) at slow_cold_high; 14 values from 0.0002 to 0.0005
    * - startup_held_supply
      - pass
-     - 0 % (at least 0, at most 5) at fast_hot_low; 15 values from 0 to 0.0004
+     - 0 % (at least 0, at most 5) at fast_hot_low; 14 values from 0 to 0.0004
    * - s21_low_mismatch_slow_cold
      - pass
      - 15.0888 dB (at least 10) at slow_cold sample 7; 30 values from 15.089 to 15.903
@@ -945,22 +920,6 @@ block of the core, so it is not run here.
      - 8.19
      - 0.5868
      - 0.2518
-   * - slow_hot_low
-     - passed
-     - 1
-     - 4.29
-     - 5.302
-     - 35.53
-     - 22.03
-     - 35.99
-     - 26.86
-     - 0.6626
-     - 0.7247
-     - 0.2786
-     - 5.58
-     - 8.69
-     - 0.2034
-     - 0.2236
    * - slow_cold_high
      - passed
      - 1
@@ -1119,15 +1078,6 @@ block of the core, so it is not run here.
      - 39.57
      - 39.58
      - 39.59
-   * - slow_hot_low
-     - passed
-     - 0 to 7 swept
-     - 2
-     - 0.8012
-     - 1.143
-     - 25.82
-     - 25.84
-     - 25.85
    * - slow_cold_high
      - passed
      - 0 to 7 swept
@@ -1378,27 +1328,6 @@ block of the core, so it is not run here.
      - 0.0004401
      - 0.000496
      - 9.276e-05
-   * - slow_hot_low
-     - passed
-     - no bank
-     - 0.2739
-     - 188.1
-     - 4.424
-     - 5.735
-     - 22.91
-     - 29.69
-     - 287
-     - 5.158e-07
-     - 0.2926
-     - 0.0001661
-     - 0.0003282
-     - 0.0001571
-     - 0.0001661
-     - 0.0003282
-     - 0.0001571
-     - 0.0001661
-     - 0.0003282
-     - 0.0001571
    * - slow_cold_high
      - passed
      - no bank

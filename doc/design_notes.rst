@@ -322,9 +322,11 @@ The form follows the extracted core within 1 dB of S21 and 0.2 dB of NF.
 The schematic underestimates the gain at 5.25 GHz by 1.9 to 2.7 dB and
 overstates the NF by 0.3 to 0.8 dB, because its RF devices keep the
 per-instance gate resistance and the pre-layout overlap capacitance. S11
-differs most, because the drawn routing adds 15 to 50 fF on each RF net (in1
-17.5 fF, gate1 23.1 fF, out1 51.6 fF, in2 47.0 fF, out2 46.5 fF to vss in the
-extraction), which neither schematic holds. Every row keeps at least 3.76 dB
+differs most, because the drawn routing and plates add 12 to 55 fF to vss on
+each RF net, which neither schematic holds. The extracted netlist of
+``signoff run signoff/legwin_core.toml`` gives rfin 37.6, in1 17.4, gate1
+23.1, out1 51.6, in2 47.0, gate2 20.0, out2 46.5, rfout 54.9 and bank
+12.0 fF. Every row keeps at least 3.76 dB
 of margin in S21 and 3.90 dB in S11 on the extracted core.
 
 Transistor two-tone
