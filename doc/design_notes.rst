@@ -443,7 +443,8 @@ one run each.
 The models configuration took 639 s in all (586 s for the rows, 52 s for the
 faults) and the drawn core's configuration 21 s, so CI is budgeted at about
 12 minutes of sign-off after the tests and the GDS build, within the
-30-minute aim. The function runs are the longest serial step. The 1 ms ramp
+30-minute aim. ``.ci/run`` on a clean clone with an empty HOME took 700 s in
+all. The function runs are the longest serial step. The 1 ms ramp
 first ran with a 10 ns step and took over 20 minutes a corner (see Failures
 and fixes). The transistor two-tones, the crossings and longer mismatch runs
 are make targets outside CI.
@@ -535,9 +536,10 @@ Supply impedance
 Bias current at slow_cold
    The reference is a constant-gm loop, so its current follows the mobility
    and the resistor. In the reference block run, which has no bank, the PMOS
-   diode current falls from 198 uA at tt to 115 uA at slow_cold (58%). S21 at
-   5.25 GHz keeps 1.6 dB of margin at slow_cold, code 4, in the whole signoff
-   run, and the trim sweep picks the code there with that row in view.
+   diode current falls from 198 uA at tt to 115 uA at slow_cold (58%). In the
+   first cut S21 at 5.25 GHz kept only 1.6 dB of margin at slow_cold, code 4,
+   on the schematic with wire loads. After the retune for extraction it keeps
+   3.76 dB there on the extracted core (code 1).
 
 Trim choice
    The first trim sweep chose the code with the largest worst margin over
