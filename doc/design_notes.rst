@@ -199,7 +199,8 @@ and its extracted netlist was put in place of its subcircuit in a copy of
 the finger-by-finger form. The gate input run
 (``scripts/run_block.py CORNER benches/blocks/gate_input.sp`` in each copy)
 reads the impedance into gate1 behind L3 and the input impedance at rfin at
-5.35 GHz, at codes 1 (slow_cold) and 3 (tt). The gate capacitance is the
+5.35 GHz, at codes 1 (slow_cold) and 3 (tt). These copies are schematic and
+extracted-stage netlists, not the whole extracted core. The gate capacitance is the
 series capacitance of that impedance, and its real part holds the gate
 resistance with the channel and Miller terms.
 
@@ -440,6 +441,7 @@ one run each.
      - 3 s
      - 4
 
+The runs used codes 3 (tt), 1 (slow_cold and slow_hot) and 6 (fast_cold).
 The models configuration took 639 s in all (586 s for the rows, 52 s for the
 faults) and the drawn core's configuration 21 s, so CI is budgeted at about
 12 minutes of sign-off after the tests and the GDS build, within the
@@ -476,8 +478,9 @@ Gate peaking after the split
    L4 of 2.5 nH, the sparam run at tt, code 4, gave K of 0.88 at 6.65 GHz,
    where the stage 2 gate resonance sat at 6.2 GHz. L4 was cut to 1.2 nH,
    which puts the stage 2 gate resonance at 8.47 GHz, with L3 kept at 3 nH
-   (6.26 GHz). K rose to 2.13 in the same run. The resonances were later moved
-   to 6.04 and 7.75 GHz, as given above, with K above 1.9 at every corner.
+   (6.26 GHz). K rose to 2.13 in the same run. The first cut then moved the
+   resonances to 6.04 and 7.75 GHz (L3 3.25 nH, L4 1.5 nH), with K above 1.9
+   at every corner on the schematic, before the retune for extraction.
 
 Output network ratio and loss
    The ratio L1 = 1.06 L2 of the lumped network put f1 near 2.0 GHz, because
@@ -559,7 +562,7 @@ Finger-by-finger form without post-layout parameters
    The first form split every RF finger into a device of its own but kept
    the kit's pre-layout parameters. Retuned on it (L3 3.6 nH, L4 2.2 nH),
    the first extracted stage 1 put in its place gave S11 at 5.35 GHz of
-   -7.09 dB at slow_cold, code 4, against -17.5 dB in the form, with 61 fF
+   -7.09 dB at slow_cold, code 2, against -17.5 dB in the form, with 61 fF
    less gate capacitance at gate1 (gate input run). The extraction writes
    pre_layout=0, which removes the overlap and fringe capacitance that the
    extraction draws as wiring. The form now sets pre_layout=0, and the

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before and during the first transistor-level
 cut. The first review worked the plan by hand and with small nodal models.
 The second read the plan against the specification. Each fault that held is
-kept below with its fix and the run that covers it. Figures are from the
-schematic with estimated wire loads, and each names its run and trim code.
+kept below with its fix and the run that covers it. Figures of the first two
+reviews are from the schematic with estimated wire loads unless a row names
+the extracted core, and each names its run and trim code.
 
 First review
 ------------
@@ -35,10 +36,11 @@ First review
        regenerative near 5.4 GHz and fills the notch.
      - high
      - L3 and L4 are set from the Miller-loaded gate capacitance of the
-       loaded amplifier. The gate resonances are at 6.04 and 7.75 GHz in the
-       loaded amplifier block run at tt, code 3, above
-       the high band but below the planned 7 and 10 to 12 GHz, which cost
-       S21 and S11 margin at slow_cold (see the design notes).
+       loaded amplifier. The gate resonances are at 5.65 and 8.63 GHz in the
+       loaded amplifier block run at tt, code 3, on the finger-by-finger
+       form (5.38 and 7.75 GHz on the schematic), above the high band. The
+       planned 7 and 10 to 12 GHz cost S21 and S11 margin at slow_cold (see
+       the design notes).
      - Rows k_factor, delta and s11_high at every corner, notch at typical.
    * - 3
      - Input capacitance at in1 too large for S11 at 5.35 GHz.
@@ -57,9 +59,10 @@ First review
      - The planted trim-bit swap leaves half the codes unchanged and is not
        caught.
      - medium
-     - The planted circuit fault leaves the bank's fixed capacitor out. It
-       drops the notch to 0.16 dB at tt, code 3, in the signoff run's fault
-       check.
+     - The planted circuit fault leaves the bank's fixed capacitor out of the
+       schematic and the layout. It drops the notch to -1.10 dB at tt, code 3,
+       on the extracted core in the fault check of ``signoff run
+       signoff/legwin.toml``.
      - Fault bank_fixed_cap_missing on the notch row.
    * - 6
      - Every node settles from below, so a crossing measure finds nothing and
@@ -75,8 +78,9 @@ First review
      - low
      - Units are sized counting the off capacitance, and each drain is pulled
        to vdd through about 50 kohm of rppd.
-     - ``make trim`` at every corner (codes 3, 4, 3 and 5). P1dB on the
-       transistors at the ff, 1.08 V, 85 C crossing is not run yet.
+     - ``make trim`` over every corner of each process on the extracted core
+       (codes 3 for tt, 1 for ss, 6 for ff). P1dB on the transistors at the
+       ff, 1.08 V, 85 C crossing is not run yet.
    * - 8
      - One cubic at in2 cannot give IIP3 in both bands.
      - medium
