@@ -4,7 +4,7 @@ import shutil
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FOLDERS = ("spice", "benches", "reducers", "signoff", "layout", "scripts")
+FOLDERS = ("spice", "benches", "reducers", "model", "signoff", "layout", "scripts")
 
 
 def copy_project(work):
