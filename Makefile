@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise function startup startup_slow startup_held
 
-.PHONY: all typical test pytest gds rules signoff trim finger crossings plot png cases clean
+.PHONY: all typical test pytest gds rules signoff trim finger crossings linearity plot png views datasheet cases clean
 
 all: typical
 
@@ -45,6 +45,12 @@ finger:
 crossings: build
 	$(PYTHON) scripts/crossings.py
 
+# transistor two-tones and compression outside CI, recorded in doc/crossings.rst,
+# then the cpu time of one transistor and one model two-tone
+linearity: build
+	$(PYTHON) scripts/linearity.py $(LINEARITY_FLAGS)
+	$(PYTHON) scripts/twotone_cpu.py
+
 # doc/sparam.png from the sparam runs of the last signoff run
 plot:
 	$(PYTHON) scripts/plot_sparam.py build/signoff/legwin/spec/sparam doc/sparam.png
@@ -52,6 +58,15 @@ plot:
 # doc/legwin_core.png from the drawn core
 png: gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/legwin_core.gds -rd png=doc/legwin_core.png
+
+# touchstone views of the extracted core at each corner, build/legwin_CORNER.s2p
+views: build
+	$(PYTHON) scripts/views.py
+
+# datasheet rows and curves from the last signoff run
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py build/signoff/legwin/spec doc/datasheet_rows.rst
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/legwin/spec --out doc
 
 # the reader's ngspice layout cases, first rows of each file
 cases: build

@@ -366,6 +366,208 @@ and the supply is 1.08 V. R2 was halved to 500 ohm for it, at a cost of
 extracted core, short of the 2 dB aimed at. The 5.25 GHz band keeps about
 3.5 dB above its -14 dBm limit.
 
+Verilog-A model
+---------------
+
+The model (model/legwin.va, compiled by OpenVAF in each model run) is a
+two-port of second-order sections on internal nodes, each written as
+(n0 + n1 s) / (s² - S s + P) with time in units of 1/(2π 1 GHz). The input
+side holds the input admittance and the transfers from rfin to the two stage 2
+gate drives, the gate2 voltage (behind L4) and the pgate voltage against vdd
+(behind CP2). The three share eight sections driven by V(rfin). Each drive
+passes a cubic y = x - a3 x³. The output side is a Norton source, the
+short-circuit current of each drive plus the output admittance, on eight
+sections shared by the three responses, each driven by its own input.
+
+The model bench (``python3 -m model.bench``, a command bench of
+signoff/legwin.toml) fits the model at each corner from $SIGNOFF_NETLIST, so
+from the extracted core in the sign-off run. Its AC deck places the core and
+the four inductors at top level, so that every core port is a bench net, and
+reads pgate by its flat extracted name (xstage2_pgate) or its schematic path,
+whichever the netlist holds. Four AC runs from 0.1 to 16 GHz on a 10 MHz grid
+drive rfin, rfout, gate2 and in2 in turn, the last two through 50 ohm behind
+100 pF. The gate2 and in2 runs give, at each frequency, two equations for the
+output per volt of each drive. The poles and residues come from scikit-rf's
+vector fitting, eight starting pairs a side. At tt (code 3, extracted) the
+output rebuilt from the two drives in the rfin run agrees with it within
+0.02 dB in both bands, and the compiled model's S21 agrees with the sparam
+bench within 0.017 dB there.
+
+Each cubic comes from one stepped single tone on the transistors per band,
+four steps of -36, -28, -24 and -21 dBm available, each with a 1.2 ns ramp,
+2 ns of settling and a 4 ns window of whole periods. The complex gain of the
+steps is fitted as g0 (1 - k A² - m A⁴) in the amplitude A at rfin, and the
+two bands' k give a3 of both drives by least squares, since the drives share
+the output differently in the two bands. The model then runs its own AC, a
+two-tone transient per band (tones 20 MHz apart at -30 dBm each, 100 ns
+window after 50 ns) and a single-tone sweep from -30 to 0 dBm for P1dB.
+
+.. list-table:: Model bench on the extracted core, one ``signoff sim`` run a corner
+   :header-rows: 1
+
+   * - corner
+     - IIP3 at 2.44 GHz
+     - IIP3 at 5.25 GHz
+     - P1dB at 2.44 GHz
+     - P1dB at 5.25 GHz
+     - S21 error
+     - a3 gate2, pgate (1/V²)
+     - run time
+   * - tt, code 3
+     - -9.19 dBm
+     - -11.26 dBm
+     - -18.47 dBm
+     - -20.29 dBm
+     - 0.017 dB
+     - 8.4, -7.5
+     - 166 s
+   * - slow_cold, code 1
+     - -8.78 dBm
+     - -12.16 dBm
+     - -18.04 dBm
+     - -21.00 dBm
+     - 0.021 dB
+     - 19.1, -39.7
+     - 212 s
+   * - slow_hot, code 1
+     - -10.70 dBm
+     - -11.17 dBm
+     - -19.82 dBm
+     - -20.20 dBm
+     - 0.021 dB
+     - 8.8, 8.6
+     - 194 s
+   * - fast_cold, code 6
+     - -7.39 dBm
+     - -11.47 dBm
+     - -16.76 dBm
+     - -20.45 dBm
+     - 0.022 dB
+     - 8.2, -20.3
+     - 203 s
+
+The bench was also run on the schematic (``signoff sim signoff/legwin.toml
+model --schematic``), where it reads pgate by its hierarchical name. At tt,
+code 3, it gave -8.55 and -8.50 dBm with an S21 error of 0.024 dB, and at
+slow_cold, code 1, -8.43 and -9.27 dBm. The model has no reverse transfer, so
+its S12 is zero, and its S11 and S22 come from the fitted port admittances.
+
+The split between the two a3 moves widely from corner to corner, because the
+bands tell the drives apart only weakly. At tt the pgate drive is 0.68 of the
+gate2 drive at 2.44 GHz and 0.47 of it at 5.25 GHz (AC runs of the model
+bench, extracted, code 3). The IIP3 of each
+band follows the transistors' compression in that band whatever the split,
+so a3 is a fitted figure and not a device parameter.
+
+The transistor two-tones of ``make linearity`` on the extracted core (tones
+20 MHz apart at -34 dBm each) lie 0.09 to 0.34 dB above the model's IIP3 in
+both bands at all four corners (Crossings, section Transistor linearity), so
+the model overstates IIP3 at no corner and stage 1 has no cubic of its own.
+
+Stage 2 fault
+-------------
+
+The stage 2 fault must move a figure of the model far enough to fail a row.
+The candidates were slips of the stage 2 subcircuit, each run with the model
+bench on the schematic at slow_hot (code 1), against -10.26 and -8.70 dBm for
+the design in the same run. Most slips lower the gain and so raise IIP3,
+which is input-referred.
+
+.. list-table:: Candidate slips, model IIP3 on the schematic at slow_hot
+   :header-rows: 1
+
+   * - slip
+     - 2.44 GHz
+     - 5.25 GHz
+   * - R2 of 1 kohm (w = 0.5 um), run on the extracted core only
+     - -11.21 dBm, against -10.70 dBm
+     - -11.27 dBm, against -11.17 dBm
+   * - R2 of 5 kohm (l = 18.75 um)
+     - -9.63 dBm
+     - -7.93 dBm
+   * - R2 of 2 kohm (l = 7.5 um)
+     - -10.59 dBm
+     - -8.66 dBm
+   * - three of the four M3 devices
+     - -10.48 dBm
+     - -7.70 dBm
+   * - four of the five M4 devices
+     - -10.07 dBm
+     - -9.03 dBm
+   * - M4 of twice the width
+     - -10.12 dBm
+     - -8.40 dBm
+   * - CP2 of a tenth the area
+     - -9.35 dBm
+     - -9.39 dBm
+   * - RB2 of 1 kohm
+     - -10.15 dBm
+     - -8.84 dBm
+   * - RB2 to vss in place of vbp
+     - -3.26 dBm
+     - -5.52 dBm
+   * - R2 from gate in place of in
+     - -10.14 dBm
+     - -8.69 dBm
+   * - CP2 from gate in place of in
+     - -11.13 dBm
+     - -12.28 dBm
+   * - stage 2 in and gate pins swapped in the core
+     - -9.91 dBm
+     - -7.33 dBm
+
+CP2 on gate2 moves the upper band most, because the pmos drive then takes
+the L4 peak, but in the drawing the in2 net reaches CP2's top plate at the
+core level, so the slip cannot be drawn by one change to the stage's layout
+script. With the pins swapped the model missed the transistors' S21 by 4.7 dB,
+because its two drives no longer describe the stage. The fault kept is M3
+entered at twice its width (w = 54 um, fingers of 4.5 um), a finger-width
+slip that one size table carries into the drawing. On the schematic at
+slow_cold (code 1) it moved the model's IIP3 at 5.25 GHz from -9.27 to
+-12.96 dBm, because the larger gate capacitance pulls the L4 resonance
+towards the upper band. On the extracted core at slow_cold it gave -14.88
+against -12.16 dBm, which fails the specification's -14 dBm, and -9.14
+against -8.78 dBm at 2.44 GHz, which does not fail the lower band's row. The
+fault is therefore one entry, stage2_nmos_width_doubled, on spec:iip3_high.
+
+Band gain balance
+-----------------
+
+The stretch row asks for the two band gains within 2 dB at tt, and the design
+meets it at 0.79 dB (S21 of 18.75 and 17.97 dB, sparam, extracted, code 3).
+Three attempts to bring the gains closer were run with the sparam and noise
+benches on the extracted core. Inductors are outside the core and the trim
+code is a table, so none of them needs a new GDS.
+
+.. list-table:: Gain balance attempts, extracted core
+   :header-rows: 1
+
+   * - attempt
+     - gain balance at tt
+     - cost
+   * - 1. L4 of 1.6 nH (code 3)
+     - 0.68 dB
+     - IIP3 at 5.25 GHz at slow_cold -12.75 against -12.16 dBm (model
+       bench, code 1), K at fast_cold 1.665 against 1.697 (code 6)
+   * - 2. code 4 at tt in place of 3
+     - 0.63 dB
+     - notch 12.47 against 12.89 dB
+   * - 3. L4 of 1.6 nH and code 4 at tt
+     - 0.52 dB
+     - both of the above, notch 12.45 dB
+   * - design, L4 of 1.5 nH and code 3 at tt
+     - 0.79 dB
+     - none
+
+Every binding row held at every corner in each attempt (sparam and noise at
+the four corners, and the model bench at slow_cold). The best figure,
+0.52 dB, is not kept. It buys 0.27 dB in a stretch row that is met with
+1.21 dB to spare and pays 0.59 dB of the 1.84 dB left in the IIP3 row at
+5.25 GHz at slow_cold, the thinnest model margin, and 0.45 dB of the notch
+margin. Code 4 would also overrule the trim sweep's criterion at tt for a row
+that the sweep does not weigh. NF at 2.44 GHz stays at 3.36 dB at tt in every
+attempt, so the NF stretch row holds.
+
 Layout
 ------
 
@@ -589,6 +791,26 @@ Overlapping PCells
    A draft of a stage with two overlapping PCells kept Magic's extraction
    busy for more than 15 minutes before it was stopped. DRC (about 6 s a
    block) is run before LVS on every block.
+
+Stepped envelope without holds
+   The first stepped single tone of the model bench wrote its envelope PWL
+   with a point at the end of each ramp only, so the amplitude kept rising
+   through every window. At tt, code 3, on the extracted core the -36 dBm
+   step read 18.50 dB of gain against 18.73 dB in a run with a held level,
+   and the compression did not rise with the level. The envelope now has a
+   point at the end of each window too.
+
+Rounded sample times
+   wrdata writes nine significant digits, so the median step of a linearized
+   5.25 GHz run came out 2e-6 too large, and the first single-tone reducer
+   found its 4 ns windows 0.001 of a step short of a whole number of steps
+   and failed. The reducer now takes the mean step over the whole run.
+
+CPU time from ngspice
+   ``rusage cputime`` in the control block of a batch run printed nothing,
+   so the model bench read no CPU time for its two-tones. The bench and
+   scripts/twotone_cpu.py now take the CPU time of each ngspice process from
+   the operating system (user and system time of the finished child).
 
 Size tables out of step
    When R2 was shortened in spice/stage2.spice, stage 2 failed LVS until

@@ -79,15 +79,21 @@ First review
      - Units are sized counting the off capacitance, and each drain is pulled
        to vdd through about 50 kohm of rppd.
      - ``make trim`` over every corner of each process on the extracted core
-       (codes 3 for tt, 1 for ss, 6 for ff). P1dB on the transistors at the
-       ff, 1.08 V, 85 C crossing is not run yet.
+       (codes 3 for tt, 1 for ss, 6 for ff). ``make linearity`` runs a
+       single tone on the transistors at the ff, 1.08 V, 85 C crossing with
+       code 6 and records P1dB and the lowest off-drain voltage (Crossings,
+       section Transistor linearity). At 2.44 GHz the off drain stays at
+       0.52 V or above up to -4 dBm available.
    * - 8
      - One cubic at in2 cannot give IIP3 in both bands.
      - medium
      - A cubic on each stage 2 gate drive, and one transistor two-tone per
        band beside the model's.
-     - Not built yet. The model bench and rows iip3_low, iip3_high and
-       model_agreement will cover it.
+     - Rows iip3_low, iip3_high and model_agreement at every corner on the
+       extracted core, from the model bench, whose two drive transfers and
+       cubics are fitted at that corner. ``make linearity`` records the
+       transistor two-tone of each band beside the model's IIP3 (Crossings,
+       section Linearity).
    * - 9
      - CI time underestimated.
      - low
@@ -248,9 +254,12 @@ second time with short runs on copies of the first cut.
      - The model cannot be fitted from the netlist it is compared with,
        because the extraction is one flat cell.
      - high
-     - The model bench will fit through the core's ports only, with the
-       inner nets by their flat extracted names.
-     - Not built yet. The model rows and the model bench are pending.
+     - The model bench fits through the core's ports only, with rfin,
+       rfout, gate2 and in2 driven in turn, and reads pgate by its flat
+       extracted name or its schematic path, whichever the netlist holds.
+     - Rows iip3_low, iip3_high and model_agreement at every corner on the
+       extracted core. The bench was also run on the schematic at tt and
+       slow_cold (design notes, Verilog-A model).
    * - S4
      - The layout fault cannot be caught by a capacitance extraction, which
        ties every ptap to one substrate node, and the kit's LU.b flags an

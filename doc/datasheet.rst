@@ -1,0 +1,473 @@
+Legwin datasheet
+================
+
+Legwin is a concurrent 2.4/5.2 GHz low-noise amplifier for the receive path
+of a dual-band WLAN radio on IHP SG13G2, running from a 1.2 V supply with
+sg13_lv devices. Both bands are amplified at once, with no band switch. Two
+current-reuse CMOS inverters with resistive shunt-shunt feedback (R1, R2) give
+a wideband gain, and gate peaking (L3, L4) carries it past the 5.2 GHz band.
+The L1-L2-C2 network at the output adds the 2.4 GHz band and a notch near
+3.5 GHz. C2 is a 3-bit MIM bank whose code is set per process. The PMOS gate
+of each inverter is AC-coupled to the stage input and biased from vbp of a
+constant-gm reference with a start-up circuit.
+
+::
+
+            CCin          L3                       CCmid          L4
+ rfin ─pad──||──┬── in1 ─LLL── gate1 ─ M1 ┐   ┌──────||──┬── in2 ─LLL── gate2 ─ M3 ┐
+                │    │                    │   │          │    │                    │
+                │    CP1── pgate1 ─ M2 ───┤   │          │    CP2── pgate2 ─ M4 ───┤
+                │            │ RB1        │   │          │            │ RB2        │
+                │           vbp         out1 ─┘          │           vbp         out2
+                └──R1──────────────────── out1           └──R2──────────────────── out2
+
+   reference: constant-gm cell with start-up ─ vbp          CCout
+   decoupling: 20 pF with 3 ohm from vdd        out2 ────────||──── rfout ─pad── 50 ohm
+                                                                     │      │
+                                                                    L1     L2
+                                                                     │      │ bank
+                                                                    vss   C2 bank ── vss
+                                                                           (trim[2:0])
+
+The drawn core ``legwin_core`` contains both inverter stages, R1 and R2, the
+coupling, bias and decoupling capacitors, the reference and the C2 bank with
+its switches. The inductors L1 to L4 and the pads are placed outside it. The
+amplifier ``legwin`` is the core with the four inductors.
+
+Ports
+-----
+
+.. list-table:: Pins of ``legwin`` (spice/legwin.spice)
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - pin
+     - direction
+     - connection
+   * - rfin
+     - RF input
+     - 50 ohm source through its pad. DC is blocked inside by CCin (6 pF).
+   * - rfout
+     - RF output
+     - 50 ohm load through its pad. It sits at 0 V DC through L1.
+   * - trim2, trim1, trim0
+     - static input
+     - C2 bank code, binary, trim2 is the MSB. Each pin must be driven to vdd
+       or vss, because the core holds no pull resistor on it.
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, at most 1 nH and 0.5 ohm from the supply source.
+   * - vss
+     - ground
+     - 0 V and substrate.
+
+.. list-table:: Ports of ``legwin_core`` (spice/legwin_core.spice)
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - port
+     - direction
+     - connection
+   * - rfin, rfout, trim2, trim1, trim0, vdd, vss
+     - as above
+     - the pins of ``legwin``.
+   * - in1
+     - inductor terminal
+     - stage 1 input behind CCin, with R1 and CP1. L3 (4.0 nH) goes from in1 to
+       gate1.
+   * - gate1
+     - inductor terminal
+     - gates of M1.
+   * - out1
+     - test access
+     - stage 1 output, which drives CCmid inside the core. It is not connected
+       outside the core and is a port so that benches and the model fit reach
+       it by one name on the schematic and the extracted netlist.
+   * - in2
+     - inductor terminal
+     - stage 2 input behind CCmid, with R2 and CP2. L4 (1.5 nH) goes from in2 to
+       gate2.
+   * - gate2
+     - inductor terminal
+     - gates of M3.
+   * - out2
+     - test access
+     - stage 2 output, which drives CCout inside the core. Not connected
+       outside the core, like out1.
+   * - bank
+     - inductor terminal
+     - top of the C2 bank. L2 (2.88 nH) goes from rfout to bank, and L1
+       (1.72 nH) from rfout to vss.
+
+Operating conditions
+--------------------
+
+The supply range is 1.08 to 1.32 V (1.2 V nominal) and the temperature range
+is -40 to 85 C. Both RF ports are 50 ohm, and each pad is taken as 100 fF to
+vss, an estimate, because the kit's bondpad model has no capacitance. The
+supply is characterised through 1 nH and 0.5 ohm in series, the largest supply
+impedance that may be placed between the supply source and vdd. In every
+testbench the trim pins are driven from the supply or vss through 1 kohm.
+
+.. list-table:: Characterisation corners
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd
+     - temperature
+     - resistors and capacitors
+     - trim code
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typ
+     - 3
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - 1
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+     - 1
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+     - 6
+
+Band trim
+---------
+
+C2 is a fixed 0.5 pF MIM capacitor in parallel with three binary groups of
+1, 2 and 4 unit MIM capacitors of 46 fF, each group in series with an
+sg13_lv_nmos switch to vss. A high trim pin turns its switch on and adds its
+units, so a higher code raises C2 and lowers both the 2.4 GHz band and the
+notch. One code step is about 4.8% of C2, and C2 is about 0.72 pF at code 4.
+Each switch drain is pulled to vdd through about 50 kohm, so an off switch is
+reverse-biased and an on switch draws about 24 uA.
+
+A die is trimmed once at test with the code of its process and keeps it over
+the whole supply and temperature range. The codes are a table in
+spice/trim.spice, which every testbench includes and whose code every bench
+prints as ``trim_code``.
+
+.. list-table:: Trim code per process
+   :header-rows: 1
+
+   * - process
+     - trim code
+     - trim2 trim1 trim0
+   * - tt
+     - 3
+     - 0 1 1
+   * - ss
+     - 1
+     - 0 0 1
+   * - ff
+     - 6
+     - 1 1 0
+
+``make trim`` (scripts/make_trim.py) writes that table. It runs the sparam
+testbench on the extracted core with each of the eight codes at every
+characterisation corner, and groups the corners by process (tt alone,
+slow_cold and slow_hot for ss, fast_cold for ff). For each code and process it
+takes the smallest margin to the limit over S21 at 2.44 and 5.25 GHz, the
+notch and the worst S11 in each band, with the notch counted at every corner.
+The code with the largest of those smallest margins is kept, and a tie goes to
+the code nearest the middle of the range. K and \|delta\| are not weighed,
+because no code moves them by more than a few thousandths.
+
+Results at each corner
+----------------------
+
+The tables below are generated from the values and the table that
+``signoff run signoff/legwin.toml`` left for the whole configuration. Every
+figure is from the extracted layout of the core (capacitance extraction, every
+RF finger a device of its own) with lumped inductors of Q = 10, 50 ohm ports
+behind 100 fF pads and the supply route above. Each corner column names its
+trim code. Rows that the specification binds at tt only show tt alone, and a
+row with no figure yet reads "not measured". The mismatch rows are 30
+fixed-seed samples at tt, and their table gives the worst sample.
+
+.. include:: datasheet_rows.rst
+
+S-parameter views of the same extracted core at each corner are written by
+``make views`` as Touchstone files (build/legwin_CORNER.s2p, 50 ohm, real and
+imaginary parts, 0.1 to 15 GHz). Their header names the run, the corner's
+process, supply, temperature and passive corner, and the trim code that the
+bench printed. They are not committed.
+
+Linearity
+---------
+
+The specification bounds IIP3 at -12 dBm or more at 2.44 GHz and -14 dBm or
+more at 5.25 GHz, with two tones 20 MHz apart, at every corner, and judges it
+on the Verilog-A model. The model's IIP3 and its 1 dB compression point (P1dB,
+from a single-tone sweep) come from the model bench. The transistor two-tone
+of each band on the extracted core runs outside CI in ``make linearity`` and
+is recorded beside the model's IIP3 at each corner, to show that the model
+does not overstate it.
+
+The model figures below are from the model bench of ``signoff run
+signoff/legwin.toml``, which fits the model at each corner to the extracted
+core and then simulates it. The transistor figures are from the two-tone runs
+of ``make linearity`` on the same extracted core, at -34 dBm available per
+tone (Crossings, section Transistor linearity). The transistors lie 0.09 to
+0.34 dB above the model's IIP3 in every band and corner, so the model's
+figures are the lower ones.
+
+.. list-table:: IIP3 and P1dB, Verilog-A model and extracted core
+   :header-rows: 1
+
+   * - corner
+     - IIP3 at 2.44 GHz, model
+     - IIP3 at 2.44 GHz, transistors
+     - IIP3 at 5.25 GHz, model
+     - IIP3 at 5.25 GHz, transistors
+     - P1dB at 2.44 GHz, model
+     - P1dB at 5.25 GHz, model
+   * - tt, code 3
+     - -9.19 dBm
+     - -8.95 dBm
+     - -11.26 dBm
+     - -11.09 dBm
+     - -18.47 dBm
+     - -20.29 dBm
+   * - slow_cold, code 1
+     - -8.78 dBm
+     - -8.44 dBm
+     - -12.16 dBm
+     - -11.87 dBm
+     - -18.04 dBm
+     - -21.00 dBm
+   * - slow_hot, code 1
+     - -10.70 dBm
+     - -10.49 dBm
+     - -11.17 dBm
+     - -11.08 dBm
+     - -19.82 dBm
+     - -20.20 dBm
+   * - fast_cold, code 6
+     - -7.39 dBm
+     - -7.13 dBm
+     - -11.47 dBm
+     - -11.18 dBm
+     - -16.76 dBm
+     - -20.45 dBm
+
+Every power is the available power of one tone from the 50 ohm source. P1dB
+is input-referred, from the model's single-tone sweep in 1 dB steps. The
+model is fitted to the transistors' compression, so P1dB lies about 9.3 dB
+below its IIP3, as for a cubic. The thinnest margin is IIP3 at 5.25 GHz at
+slow_cold, 1.84 dB above the specification's -14 dBm on the model.
+
+The model's two-tone took 0.9 s of CPU at tt against 573 s for the
+transistor two-tone of the extracted core, about 640 times less. Both ran at
+2.44 GHz over 150 ns with a 5 ps step, the transistors with -34 dBm per tone
+and the model with the -30 dBm of its bench, one after the other in one run of
+``scripts/twotone_cpu.py`` (the last step of ``make linearity``), while other
+simulations shared the machine, and the times are user and system time of
+each ngspice process. This is a record, not a gate.
+
+At ff, 1.08 V and 85 C with bcs passives (the crossing fast_hot_low, code 6)
+a single tone on the transistors gives an input P1dB of -19.78 dBm at
+2.44 GHz and P1dB_HOT_HIGH at 5.25 GHz (``make linearity``, extracted core).
+This is below the model's -18.47 dBm at tt, as it is at slow_hot on the
+model, because the supply is 1.08 V. The bank does not limit it. At code 6
+bit 0 is off, and its switch drain stays at 0.52 V or above up to -4 dBm
+available at 2.44 GHz (3.6 dBm into the load), so it never comes near
+forward bias. DRAIN_HIGH
+
+Curves
+------
+
+The curves are drawn by ``make datasheet`` (scripts/plot_datasheet.py) from
+the sparam and noise runs of the same ``signoff run signoff/legwin.toml``, on
+the extracted core with codes 3 (tt), 1 (slow_cold, slow_hot) and 6
+(fast_cold).
+
+.. figure:: datasheet_sparam.png
+
+   S21, S11, S22 and S12 from 0.1 to 15 GHz at each corner, from the sparam
+   runs of ``signoff run signoff/legwin.toml`` on the extracted core, codes 3,
+   1, 1 and 6. The shaded strips are 2.40 to 2.48 and 5.15 to 5.35 GHz, and
+   the black bars mark the S21 and S11 limits in them.
+
+.. figure:: datasheet_nf.png
+
+   Noise figure from .noise, referred to 290 K, over 2.40 to 5.35 GHz at each
+   corner, from the noise runs of ``signoff run signoff/legwin.toml`` on the
+   extracted core, codes 3, 1, 1 and 6. The markers are the limits of 5 dB at
+   2.44 GHz and 5.5 dB at 5.25 GHz.
+
+.. figure:: datasheet_model.png
+
+   \|S21\| of the Verilog-A model against the transistors from 1 to 7 GHz at
+   each corner, and their difference, from the model bench of ``signoff run
+   signoff/legwin.toml``. The model is fitted at each corner to the extracted
+   core, codes 3, 1, 1 and 6. The largest difference over both bands is
+   0.022 dB.
+
+Power
+-----
+
+The supply power at tt is 13.60 mW (``signoff run signoff/legwin.toml``,
+startup testbench, extracted core, code 3), against the specification's limit
+of 17 mW, which applies at typical only. Over the supply and temperature range
+the power of the tt process was recorded at the four crossings of the
+crossings record (Crossings, section Whole LNA), made by ``make crossings``
+with ``signoff run build/crossings/crossings.toml --only spec`` on the
+extracted core, from the held start-up testbench with code 3.
+
+.. list-table:: Supply power of the tt process
+   :header-rows: 1
+
+   * - vdd
+     - temperature
+     - power
+     - run
+   * - 1.2 V
+     - 27 C
+     - 13.60 mW
+     - ``signoff run signoff/legwin.toml``, code 3
+   * - 1.08 V
+     - -40 C
+     - 8.16 mW
+     - ``make crossings``, code 3
+   * - 1.08 V
+     - 85 C
+     - 13.06 mW
+     - ``make crossings``, code 3
+   * - 1.32 V
+     - -40 C
+     - 13.32 mW
+     - ``make crossings``, code 3
+   * - 1.32 V
+     - 85 C
+     - 20.30 mW
+     - ``make crossings``, code 3
+
+The highest power recorded is 20.30 mW at 1.32 V and 85 C. It is above 17 mW,
+but it misses no row of the specification, which bounds power at typical only,
+and it stays on the pending list. The crossings do not record the power of the
+ss and ff processes.
+
+Area and layout
+---------------
+
+The drawn core measures 541.2 by 167.4 um, 90,592 um²
+(``legwin_core.area_um2`` of ``signoff run signoff/legwin_core.toml``, which
+ends SIGNOFF PASS with zero DRC errors and an LVS match of 58 devices and 14
+ports). The inductors and pads are not included.
+
+.. figure:: legwin_core.png
+
+   The drawn core, written by ``make png`` from the GDS that ``make gds``
+   builds (drawn layout, no trim code applies). The signal runs left to right
+   from rfin to rfout, with the trim bank at the top right and the decoupling
+   and the reference along the bottom.
+
+What is not modelled
+--------------------
+
+Bond wires and ESD protection are not modelled and are not part of the core.
+Every inductor is a lumped ideal inductor with a series resistor that gives
+Q = 10 at its resonance, placed outside the core, so no inductor layout,
+coupling or substrate loss is simulated. The pad capacitance of 100 fF is an
+estimate. The extraction holds capacitance only, so wire resistance is not
+simulated. The noise figure is estimated from .noise with noiseless 50 ohm
+ports.
+
+The Verilog-A model holds the small-signal two-port and a cubic on each
+stage 2 gate drive, fitted at one corner from 0.1 to 16 GHz. It has no
+reverse transfer (its S12 is zero), no noise and no supply or bias port, and
+its cubic holds only up to about the P1dB that it gives. It is refitted for
+each corner and trim code and does not carry over to another.
+
+Changes from the original design
+--------------------------------
+
+Legwin starts from the 0.18 um, 1.5 V design of "A Concurrent Dual-Band
+Inverter-Based Low Noise Amplifier (LNA) for WLAN Applications" (Journal of
+Microelectronics, Electronic Components and Materials, vol. 50, no. 4, 2020),
+whose topology is its Figure 2 and whose component values are its Table 1.
+The changes below were made for this process, the 1.08 to 1.32 V supply and
+Q = 10 inductors. The runs named are kept in the design notes and the design
+review.
+
+.. list-table:: Changes from the original design
+   :header-rows: 1
+   :widths: 16 24 24 36
+
+   * - item
+     - original design
+     - Legwin
+     - reason
+   * - supply and devices
+     - 1.5 V, 0.18 um devices, 10.8 mW (abstract and Table 2)
+     - 1.2 V nominal, 1.08 to 1.32 V, sg13_lv devices at L = 0.13 um,
+       13.60 mW at tt (see Power)
+     - The receive path of the radio runs from a 1.2 V sg13_lv front end.
+   * - PMOS gate bias
+     - each inverter self-biased through its feedback resistor, with the
+       PMOS gate on the stage input (section 2, Figure 2)
+     - PMOS gates AC-coupled through CP1 and CP2 (2 pF) and biased from vbp
+       of a constant-gm reference through 10 kohm
+     - A plain inverter needs vdd above Vthn + \|Vthp\|, which fails at
+       slow_cold (ss, 1.08 V, -40 C). In the inverter headroom run
+       (schematic, no bank) the plain inverter kept 23% of its typical gmT
+       and a tenth of its current there, and the split one 96% of its gmT.
+   * - gate peaking
+     - ωp1 near 5 to 5.2 GHz and ωp2 near 4 GHz from Cgs (equations 7 and
+       8 of section 2.1, and section 3), L3 4.2 nH, L4 2 nH
+     - L3 4.0 nH and L4 1.5 nH set from the Miller-loaded gate capacitance,
+       resonating at 5.65 and 8.63 GHz (loaded amplifier run on the
+       finger-by-finger form, tt, code 3)
+     - Cgd multiplied by the stage gain more than doubles the gate
+       capacitance, so inductors sized on Cgs resonate in or below the high
+       band, where the input turns regenerative and fills the notch. With
+       L3 of 3 nH and L4 of 2.5 nH, K fell to 0.88 at 6.65 GHz, near the
+       stage 2 gate resonance (sparam run, schematic, tt, code 4). Above the high band every corner keeps K above 1.69 on the
+       extracted core.
+   * - C2
+     - fixed 1.4 pF, with a varactor suggested for calibration against
+       process (section 2.4)
+     - 3-bit MIM bank with sg13_lv switches, about 0.72 pF at code 4, one
+       code per process (tt 3, ss 1, ff 6)
+     - The ±10% MIM corner and the transistor parasitics move both the band
+       and the notch. A die is trimmed once at test and then runs over the
+       whole supply and temperature range, so the code is chosen per process
+       by ``make trim`` over every corner of that process.
+   * - output network ratio
+     - L1 = ((f3/f1)² - 1)·L2 from the equations for f1 and f3 (section
+       2.4), L1 1.6 nH, L2 1.5 nH
+     - L1 = 0.6·L2, L1 1.72 nH, L2 2.88 nH
+     - The pad, CCout's bottom plate and the switches' off capacitance load
+       rfout, and the ratio of 1.06 put the low band near 2.0 GHz. The
+       network then loses about 2.2 dB at 2.44 GHz (output network run,
+       schematic, tt, code 4), which the stages' gain covers.
+   * - stage currents
+     - 5 mA in stage 1 and 2.2 mA in stage 2 (Table 1)
+     - 4.93 mA in stage 1 and 6.19 mA in stage 2 (loaded amplifier run,
+       schematic, tt, code 3)
+     - Stage 2 drives the 50 ohm load, and the larger current holds the gain
+       at 5.25 GHz.
+   * - feedback resistors
+     - R1 135 ohm, R2 1.5 kohm (Table 1)
+     - R1 about 320 ohm, R2 about 500 ohm, both rppd
+     - R1 sets the input resistance near 50 ohm at slow_cold, where the loop
+       gain is lowest. R2 was halved from 1 kohm for IIP3 in the lower band
+       at slow_hot, at a cost of 0.7 dB of S21 at 2.44 GHz.
+   * - supply decoupling
+     - none shown in Figure 2
+     - 20 pF of MIM with about 3 ohm of damping in the core
+     - With 1 nH and 0.5 ohm of supply route and no decoupling, K was 1.55
+       against 2.79 on an ideal supply (sparam run, schematic, tt, code 3).

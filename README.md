@@ -51,6 +51,11 @@ with the trim code used there.
 | power | ≤ 17 mW at tt | 13.60 mW | | | |
 | start-up settling, 100 ns ramp | ≤ 1000 ns | 165.4 ns | 219.6 ns | 225.7 ns | 103.7 ns |
 | start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0005 mV, 0.0003% | 0.0004 mV, 0.0001% | 0.0004 mV, 0% | 0.0005 mV, 0.0002% |
+| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −9.19 dBm | −8.78 dBm | −10.70 dBm | −7.39 dBm |
+| IIP3 at 5.25 GHz, tones 20 MHz apart, model | ≥ −14 dBm | −11.26 dBm | −12.16 dBm | −11.17 dBm | −11.47 dBm |
+| model S21 against the transistors, largest difference in both bands | ≤ 1 dB | 0.017 dB | 0.021 dB | 0.021 dB | 0.022 dB |
+| P1dB at 2.44 GHz, model, no limit | | −18.47 dBm | −18.04 dBm | −19.82 dBm | −16.76 dBm |
+| P1dB at 5.25 GHz, model, no limit | | −20.29 dBm | −21.00 dBm | −20.20 dBm | −20.45 dBm |
 | band gain balance, stretch | ≤ 2 dB at tt | 0.79 dB, met | | | |
 
 ![S21 and S11 at each corner](doc/sparam.png)
@@ -62,11 +67,17 @@ mismatch samples at tt, code 3, on the extracted core give S21 of 18.53 to
 19.04 dB at 2.44 GHz and 17.66 to 18.29 dB at 5.25 GHz, and S11 of −25.70 to
 −21.84 dB and −16.15 to −14.34 dB in the two bands. The notch and power rows
 bind at tt only. Both stretch rows are met: NF at 2.44 GHz is 3.36 dB against
-4 dB, and the band gains are 0.79 dB apart against 2 dB. IIP3 in both bands
-and the model's agreement with the transistors wait for the Verilog-A model.
-The crossings of supply, temperature and process outside the four corners are
-recorded in doc/crossings.rst. The open items are listed, with their reasons,
-in `signoff/pending`, which CI prints.
+4 dB, and the band gains are 0.79 dB apart against 2 dB. The IIP3, P1dB and
+S21 error rows come from the Verilog-A model (model/legwin.va), which the
+model bench fits at each corner to the extracted core through its ports and
+then simulates. The transistor two-tone of `make linearity`, on the same
+extracted core, lies 0.09 to 0.34 dB above the model's IIP3 in every band
+and corner. The crossings of supply, temperature and process outside the four
+corners, and the linearity record, are in doc/crossings.rst. The datasheet,
+doc/datasheet.rst, gives every row at each corner, the curves, the trim codes,
+power over the supply and temperature range, and the changes from the
+original design. `signoff/pending`, which CI prints, lists the items not met
+yet, and it is empty.
 
 `signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the same core:
 zero DRC errors in the kit's deck, an LVS match of 58 devices and 14 ports,
@@ -117,10 +128,13 @@ and then keeps it over the whole supply and temperature range.
     make plot     # doc/sparam.png from the sparam runs of the last signoff run
     make png      # doc/legwin_core.png from the drawn core
     make cases    # rewrites the ngspice layout cases of the reducer tests
+    make linearity  # transistor two-tones and compression outside CI, written to doc/crossings.rst
+    make views    # Touchstone files of the extracted core, build/legwin_CORNER.s2p
+    make datasheet  # the datasheet's row tables and curves from the last signoff run
 
 `.ci/run` installs the Python requirements and runs `make test`.
 
-The project needs ngspice 45, KLayout with the kit's PCells, the IHP SG13G2
+The project needs ngspice 45, OpenVAF, KLayout with the kit's PCells, the IHP SG13G2
 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`
 (the `klayout` module among them), and `signoff`, the sign-off command,
 which runs every bench at each corner and judges the figures against the
@@ -133,9 +147,10 @@ items stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 |---|---|
 | spice/ | the core and its blocks, one subcircuit a file, inductors, trim table |
 | layout/ | KLayout scripts of the drawn core, one a block, and the script that assembles them |
-| benches/ | ngspice decks for sparam, noise, function, the three start-up runs and the two-tone runs; block benches in benches/blocks/ |
+| benches/ | ngspice decks for sparam, noise, function, the three start-up runs, the two-tone and single-tone runs; block benches in benches/blocks/, the model bench's decks in benches/model/ |
+| model/ | the Verilog-A model, legwin.va, and its fitting bench |
 | reducers/ | Python reducers from ngspice output to figures |
 | tests/ | reducer tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | scripts/ | trim sweep, finger-by-finger form, crossings, kit rule measures, block bench runner, results table, plots |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design notes, design review, crossings record and plots |
+| doc/ | datasheet, design notes, design review, crossings record and plots |
