@@ -279,12 +279,12 @@ each ngspice process. This is a record, not a gate.
 
 At ff, 1.08 V and 85 C with bcs passives (the crossing fast_hot_low, code 6)
 a single tone on the transistors gives an input P1dB of -19.78 dBm at
-2.44 GHz and P1dB_HOT_HIGH at 5.25 GHz (``make linearity``, extracted core).
-This is below the model's -18.47 dBm at tt, as it is at slow_hot on the
-model, because the supply is 1.08 V. The bank does not limit it. At code 6
-bit 0 is off, and its switch drain stays at 0.52 V or above up to -4 dBm
-available at 2.44 GHz (3.6 dBm into the load), so it never comes near
-forward bias. DRAIN_HIGH
+2.44 GHz and -20.97 dBm at 5.25 GHz (``make linearity``, extracted core).
+Both are below the model's -18.47 and -20.29 dBm at tt, as they are at
+slow_hot on the model, because the supply is 1.08 V. The bank does not limit
+them. At code 6 bit 0 is off, and its switch drain stays at 0.52 V or above
+up to -4 dBm available at 2.44 GHz (3.6 dBm into the load) and at 0.87 V or
+above at 5.25 GHz, so it never comes near forward bias.
 
 Curves
 ------
@@ -356,9 +356,8 @@ extracted core, from the held start-up testbench with code 3.
      - ``make crossings``, code 3
 
 The highest power recorded is 20.30 mW at 1.32 V and 85 C. It is above 17 mW,
-but it misses no row of the specification, which bounds power at typical only,
-and it stays on the pending list. The crossings do not record the power of the
-ss and ff processes.
+but it misses no row of the specification, which bounds power at typical only.
+The crossings do not record the power of the ss and ff processes.
 
 Area and layout
 ---------------

@@ -451,7 +451,7 @@ def write_doc(report_folder=REPORT, config_path=CONFIG, blocks_path=BUILD / "blo
         f"{judged_text(report)} A cell gives the figure and whether it meets the limit named in its column. "
         "The notch and power rows are judged at the tt crossings alone, because the specification bounds them at "
         "typical only. Typical is 1.2 V and 27 C, which no crossing repeats, so a power figure above 17 mW at a "
-        "tt crossing misses no row of the specification. It is listed in signoff/pending for the power over the "
+        "tt crossing misses no row of the specification. The datasheet gives it with the power over the "
         f"supply and temperature range. The {MISMATCH_CORNER} row repeats a locked corner, which the configuration holds for its "
         "mismatch samples."))
     titles = {"sparam": "S-parameters (sparam)", "noise": "Noise figure (noise)",
@@ -496,7 +496,13 @@ def write_doc(report_folder=REPORT, config_path=CONFIG, blocks_path=BUILD / "blo
             text.append(list_table(titles[deck], header, lines))
             missed += [(deck, cells[0], "run", cells[1], "no limit") for cells in lines if cells[1] != "passed"]
 
-    pathlib.Path(doc).write_text("\n".join(text))
+    # the linearity section belongs to scripts/linearity.py and is carried over
+    doc = pathlib.Path(doc)
+    old = doc.read_text() if doc.is_file() else ""
+    start, end = old.find(".. linearity start"), old.find(".. linearity end")
+    if 0 <= start < end:
+        text.append(old[start:end + len(".. linearity end")] + "\n")
+    doc.write_text("\n".join(text))
     return missed
 
 

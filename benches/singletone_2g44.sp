@@ -1,0 +1,5 @@
+* legwin stepped single-tone compression at 2.44 GHz
+* 80 samples a period is 5.1 ps, as fine as the two-tone run
+.param frequency=2.44g samples=80
+.include $ROOT/benches/common/singletone.spice
+.end

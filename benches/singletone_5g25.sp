@@ -1,0 +1,5 @@
+* legwin stepped single-tone compression at 5.25 GHz
+* 40 samples a period is 4.8 ps, as fine as the two-tone run
+.param frequency=5.25g samples=40
+.include $ROOT/benches/common/singletone.spice
+.end

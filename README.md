@@ -77,7 +77,9 @@ corners, and the linearity record, are in doc/crossings.rst. The datasheet,
 doc/datasheet.rst, gives every row at each corner, the curves, the trim codes,
 power over the supply and temperature range, and the changes from the
 original design. `signoff/pending`, which CI prints, lists the items not met
-yet, and it is empty.
+yet, and it is empty. `signoff run signoff/legwin.toml` ends SIGNOFF PASS, with
+all three faults caught, and so does `signoff run --release` on both
+configurations.
 
 `signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the same core:
 zero DRC errors in the kit's deck, an LVS match of 58 devices and 14 ports,
