@@ -642,16 +642,26 @@ one run each.
    * - noise
      - 3 s
      - 4
+   * - model (four AC runs, two stepped single tones, the model's runs)
+     - 166 to 212 s, with three ngspice processes at once
+     - 4, and 4 more for the stage 2 fault
 
 The runs used codes 3 (tt), 1 (slow_cold and slow_hot) and 6 (fast_cold).
-The models configuration took 639 s in all (586 s for the rows, 52 s for the
+The model bench times are from ``signoff sim`` runs of one corner each. Before
+the model was added, the models configuration took 639 s in all (586 s for the rows, 52 s for the
 faults) and the drawn core's configuration 21 s, so CI is budgeted at about
 12 minutes of sign-off after the tests and the GDS build, within the
 30-minute aim. ``.ci/run`` on a clean clone with an empty HOME took 700 s in
 all. The function runs are the longest serial step. The 1 ms ramp
 first ran with a 10 ns step and took over 20 minutes a corner (see Failures
-and fixes). The transistor two-tones, the crossings and longer mismatch runs
-are make targets outside CI.
+and fixes). With the model, ``signoff run signoff/legwin.toml --release -j 5``
+took 1,415 s for the rows and 885 s for the faults, while ``make linearity``
+ran three simulations beside it, so that run is no measure of CI. ``.ci/run``
+prints the wall time of each CI run. The transistor two-tones, the crossings
+and longer mismatch runs are make targets outside CI. ``make linearity`` took
+86 minutes with three simulations at once, of which the 5.25 GHz single tone
+at fast_hot_low alone took 31 minutes (its first run was stopped by the 30-minute
+limit, which scripts/linearity.py now raises to 90 minutes for that bench).
 
 Failures and fixes
 ------------------

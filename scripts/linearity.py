@@ -169,6 +169,9 @@ def collect():
                           if item["status"] != "pass"}
     record["values"] = {f"{name} at {where}": value for (name, where), (value, _) in sorted(values.items())}
     record["signoff_model"] = {} if record["run"]["model"] else model_figures(SIGNOFF_RUN, record["corners"])
+    if record["signoff_model"]:
+        stamp = (SIGNOFF_RUN / "report.json").stat().st_mtime
+        record["signoff_model_date"] = datetime.date.fromtimestamp(stamp).isoformat()
     record["steps"] = {}
     for band in BANDS:
         try:
@@ -295,8 +298,9 @@ def section(record):
         f"for a pure cubic. The model's IIP3 is compared with the transistor figure at {LEVELS[0]} dBm, and a model "
         f"more than {MODEL_MARGIN_DB:g} dB above the transistors is marked."
         + ("" if record["run"]["model"] else
-           " The model's figures are those of the model bench in the last ``signoff run signoff/legwin.toml``, "
-           "on the same extracted core, which has no fast_hot_low corner." if record.get("signoff_model") else
+           " The model's figures are those of the model bench in the run of ``signoff run signoff/legwin.toml`` of "
+           f"{record.get('signoff_model_date')}, on the same extracted core, which has no {HOT} corner."
+           if record.get("signoff_model") else
            " The model bench was not run, so its columns are empty.")))
     text += [twotone_table(record, band, run) for band in BANDS]
 
