@@ -24,7 +24,7 @@ vsupply supply 0 {vdd}
 .param step_time={step_periods*period}
 .param stop_time={(lead_periods + levels*step_periods)*period}
 
-* open-circuit amplitude: zero during the lead, then a smoothstep ramp to each level
+* open-circuit amplitude: zero for the first 2 ns, then a smoothstep ramp to each level
 .func clamp(x) {min(max(x, 0), 1)}
 .func smooth(x) {clamp(x)*clamp(x)*(3 - 2*clamp(x))}
 .func index(t) {min(floor((t - lead)/step_time), levels - 1)}
