@@ -269,7 +269,7 @@ model is fitted to the transistors' compression, so P1dB lies about 9.3 dB
 below its IIP3, as for a cubic. The thinnest margin is IIP3 at 5.25 GHz at
 slow_cold, 1.84 dB above the specification's -14 dBm on the model.
 
-The model's two-tone took 0.9 s of CPU at tt against 573 s for the
+The model's two-tone took 0.9 s of CPU at tt, code 3, against 573 s for the
 transistor two-tone of the extracted core, about 640 times less. Both ran at
 2.44 GHz over 150 ns with a 5 ps step, the transistors with -34 dBm per tone
 and the model with the -30 dBm of its bench, one after the other in one run of

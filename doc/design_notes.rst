@@ -816,6 +816,20 @@ Rounded sample times
    found its 4 ns windows 0.001 of a step short of a whole number of steps
    and failed. The reducer now takes the mean step over the whole run.
 
+Whole periods in rounded windows
+   The single-tone reducer first required each window to span a whole
+   number of periods within 1e-6 of a period. The window times that the
+   decks write carry nine significant digits, so late windows of a valid
+   run missed that bound and the file was refused. The bound is now 1e-4 of
+   a period, which moves a phasor by about 1e-5.
+
+Single tone at 5.25 GHz past the time limit
+   The first ``make linearity`` run stopped the 5.25 GHz single tone at
+   fast_hot_low (code 6, extracted) at signoff's 30-minute limit, because
+   its 154 ns at 80 samples a period hold about 85,000 time points and the
+   large steps cut the time step. scripts/linearity.py now gives that bench
+   90 minutes, and the rerun finished in 31 minutes.
+
 CPU time from ngspice
    ``rusage cputime`` in the control block of a batch run printed nothing,
    so the model bench read no CPU time for its two-tones. The bench and
