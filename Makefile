@@ -19,9 +19,11 @@ pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # the drawn core from its layout scripts, rebuilt every time
+# Every KLayout run gets a temporary folder of its own, because the kit's PCell loader
+# writes fixed file names there and deletes them, and signoff builds fault copies side by side.
 gds:
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/legwin_core.py -rd output=build/gds/legwin_core.gds
+	mkdir -p build/gds build/tmp/gds
+	TMPDIR=$(abspath build/tmp/gds) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/legwin_core.py -rd output=build/gds/legwin_core.gds
 
 # own LU.b and wide-line spacing measures on the drawn core
 rules:
@@ -57,7 +59,8 @@ plot:
 
 # doc/legwin_core.png from the drawn core
 png: gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/legwin_core.gds -rd png=doc/legwin_core.png
+	mkdir -p build/tmp/png
+	TMPDIR=$(abspath build/tmp/png) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/legwin_core.gds -rd png=doc/legwin_core.png
 
 # touchstone views of the extracted core at each corner, build/legwin_CORNER.s2p
 views: build
