@@ -32,8 +32,8 @@ XCCout out2 rfout cap_cmim w=63.2u l=63.2u
 Cbottom rfout 0 0.6p
 Cpad rfout 0 100f
 Rload rfout 0 50
-XL1 rfout 0 inductor l={l1} fq=2.44g
-XL2 rfout bank inductor l={l2} fq=3.5g
+XL1 rfout 0 lumped_inductor l={l1} fq=2.44g
+XL2 rfout bank lumped_inductor l={l2} fq=3.5g
 Xbank bank trim2 trim1 trim0 vdd 0 trim_bank
 
 * same source into the bare port
