@@ -1,17 +1,20 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise function startup startup_slow startup_held
+BENCHES := sparam noise function startup startup_slow startup_held model
+TYPICAL := build/signoff/legwin.sim.typical
 
 .PHONY: all typical test pytest gds rules signoff trim finger crossings linearity plot png views datasheet cases clean
 
 all: typical
 
-# typical benches and the results table
+# typical benches side by side, then the table that signoff writes for the run
 typical: build gds
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/legwin.toml $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 || exit 1; \
-	done
-	$(PYTHON) scripts/results_table.py build/typical.*.log
+	signoff sim signoff/legwin.toml $(BENCHES) --corner tt --samples 0 --out $(TYPICAL) > build/typical.log 2>&1 \
+	  || { tail -n 20 build/typical.log; exit 1; }
+	@codes=$$(grep -h '^trim_code = ' $(TYPICAL)/spec/*/tt/run.log $(TYPICAL)/spec/model/tt/command.log | sort -u); \
+	  [ $$(echo "$$codes" | grep -c .) -eq 1 ] || { echo "typical: trim codes in the run logs: $$codes" >&2; exit 1; }; \
+	  echo; echo "Extracted core at tt, $$codes, signoff sim of $(BENCHES)"; echo; \
+	  cat $(TYPICAL)/spec/table.md
 
 test: pytest gds rules signoff
 

@@ -16,12 +16,13 @@ rload rfout 0 50
 cpad2 rfout 0 100f
 
 .options method=gear reltol=1e-4
+* 8 ns of settling from the operating point, then a 20 ns hann window read at each tone
 .control
 set wr_singlescale
 set wr_vecnames
 option noinit
 echo "trim_code = $&trim_code"
-tran 5p 150n 0 5p
+tran 5p 28n 0 5p
 linearize v(rfout) v(source)
 let v_out = v(rfout)
 let v_source = v(source)

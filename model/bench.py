@@ -22,9 +22,9 @@ PAD_FARAD = 100e-15
 AC_SPAN = ("0.1g", "16g", 1591)
 
 # stepped single tone: available dBm per step, and periods of ramp, settling and window
-FIT_LEVELS = [-36.0, -28.0, -24.0, -21.0]
+FIT_LEVELS = [-36.0, -26.0, -21.0]
 SWEEP_LEVELS = [float(level) for level in range(-30, 1)]
-TIMING = {"fit": (1.2e-9, 2e-9, 4e-9), "sweep": (1.2e-9, 2e-9, 4e-9)}
+TIMING = {"fit": (1.2e-9, 2e-9, 2e-9), "sweep": (1.2e-9, 2e-9, 4e-9)}
 TWOTONE_DBM = -30.0
 SAMPLES_PER_PERIOD = 64
 

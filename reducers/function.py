@@ -4,13 +4,16 @@ import sys
 import numpy as np
 
 from reducers.cli import figure, input_paths, run
-from reducers.table import ReducerError, pick, read_table
+from reducers.table import ReducerError, read_table
 
 TONES = (("gain_2g44_db", 2.44e9), ("gain_5g25_db", 5.25e9))
 
+# hann sidelobes fall below -100 dB beyond about 40 bins
+LEAST_SEPARATION_BINS = 40
 
-def spectra(path, start, window):
-    """Return the bins and the spectra of v_out and v_source over the window."""
+
+def window_samples(path, start, window):
+    """Return the time, v_out and v_source samples of the window."""
     table = read_table(path, "time")
     time = table.scale
     v_out, v_source = table.real("v_out"), table.real("v_source")
@@ -31,22 +34,33 @@ def spectra(path, start, window):
                            f"window is {start:g} to {start + window:g} s")
     if abs(time[first] - start) > 1e-3 * step:
         raise ReducerError(f"{path}: window start {start:g} s is not on the sample grid")
+    chosen = slice(first, first + count)
+    return time[chosen], v_out[chosen], v_source[chosen], step
 
-    # spectra on the window grid
-    bins = np.fft.rfftfreq(count, step)
-    return bins, np.fft.rfft(v_out[first:first + count]), np.fft.rfft(v_source[first:first + count])
+
+def tone(time, wave, weights, frequency):
+    """Peak amplitude of one tone, from the windowed samples at its own frequency."""
+    rotation = np.exp(-2j * np.pi * frequency * time)
+    return 2 * abs(np.sum(weights * wave * rotation)) / np.sum(weights)
 
 
 def reduce(path, start, window):
-    bins, out_spectrum, source_spectrum = spectra(path, start, window)
+    time, v_out, v_source, step = window_samples(path, start, window)
+
+    # a hann window, because the window holds no whole number of periods of either tone
+    weights = np.hanning(len(time))
+    separation = abs(TONES[1][1] - TONES[0][1]) * window
+    if separation < LEAST_SEPARATION_BINS:
+        raise ReducerError(f"{path}: a {window:g} s window resolves the tones by only {separation:.1f} bins")
+    peak = np.abs(v_source).max()
 
     figures, gains = [], []
     for name, frequency in TONES:
-        if frequency >= bins[-1]:
+        if frequency >= 0.5 / step:
             raise ReducerError(f"{path}: {frequency / 1e9:g} GHz is above the Nyquist frequency")
-        out = abs(pick(bins, out_spectrum, frequency, path))
-        source = abs(pick(bins, source_spectrum, frequency, path))
-        if source <= 1e-3 * np.abs(source_spectrum[1:]).max():
+        out = tone(time, v_out, weights, frequency)
+        source = tone(time, v_source, weights, frequency)
+        if source <= 1e-3 * peak:
             raise ReducerError(f"{path}: v_source has no tone at {frequency / 1e9:g} GHz")
         gain = 20 * np.log10(2 * out / source) if out > 0 else -np.inf
         figures.append(figure(path, name, gain))
@@ -58,8 +72,8 @@ def reduce(path, start, window):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="reducers.function", description="band gains from the two-tone transient")
     parser.add_argument("files", nargs="*", metavar="FILE", help="function.dat")
-    parser.add_argument("--start", type=float, default=50e-9, help="window start in s")
-    parser.add_argument("--window", type=float, default=100e-9, help="window length in s")
+    parser.add_argument("--start", type=float, default=8e-9, help="window start in s")
+    parser.add_argument("--window", type=float, default=20e-9, help="window length in s")
     return run("reducers.function", parser,
                lambda arguments: reduce(*input_paths(arguments.files, ["function.dat"]), arguments.start, arguments.window),
                argv)

@@ -2,8 +2,10 @@ import argparse
 import math
 import sys
 
+import numpy as np
+
 from reducers.cli import figure, input_paths, run
-from reducers.function import spectra
+from reducers.function import window_samples
 from reducers.table import ReducerError, pick
 
 LOAD_OHM = 50.0
@@ -25,6 +27,12 @@ def read_tones(path):
     except ValueError as error:
         raise ReducerError(f"{path}: expected three numbers, got '{' '.join(fields)}'") from error
     return low, high, tone_dbm
+
+
+def spectra(path, start, window):
+    """Return the bins and the spectra of v_out and v_source over the window."""
+    time, v_out, v_source, step = window_samples(path, start, window)
+    return np.fft.rfftfreq(len(time), step), np.fft.rfft(v_out), np.fft.rfft(v_source)
 
 
 def band_name(low, high):

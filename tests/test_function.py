@@ -35,8 +35,8 @@ def test_half_source_is_0_db(wrdata, reduce):
 
 def test_window_excludes_both_ends(wrdata, reduce):
     out, source = tones(TIME, 3.162, 3.162)
-    out = out + 0.5 * np.sin(2 * np.pi * LOW * TIME) * (TIME < 49.995e-9)
-    out[np.argmin(np.abs(TIME - 150e-9))] += 1.0
+    out = out + 0.5 * np.sin(2 * np.pi * LOW * TIME) * (TIME < 7.995e-9)
+    out[np.argmin(np.abs(TIME - 28e-9))] += 1.0
     result = reduce("function", write(wrdata, TIME, out, source))
     assert result.figures["gain_2g44_db"] == pytest.approx(9.9995, abs=1e-3)
     assert result.figures["gain_5g25_db"] == pytest.approx(9.9995, abs=1e-3)
@@ -49,12 +49,26 @@ def test_window_options(wrdata, reduce):
     assert result.figures["gain_min_db"] == pytest.approx(20 * np.log10(2), abs=1e-3)
 
 
+def test_window_without_whole_periods(wrdata, reduce):
+    out, source = tones(TIME, 10 ** (6 / 20), 10 ** (14 / 20))
+    result = reduce("function", write(wrdata, TIME, out, source), "--start", "10.37e-9", "--window", "27.37e-9")
+    assert result.figures == pytest.approx({"gain_2g44_db": 6, "gain_5g25_db": 14, "gain_min_db": 6}, abs=1e-3)
+
+
+def test_settling_drift_is_rejected(wrdata, reduce):
+    out, source = tones(TIME, 1, 1)
+    out = out + 10e-3 * np.exp(-TIME / 20e-9)
+    result = reduce("function", write(wrdata, TIME, out, source))
+    assert result.figures["gain_2g44_db"] == pytest.approx(0, abs=0.01)
+    assert result.figures["gain_5g25_db"] == pytest.approx(0, abs=0.01)
+
+
 # files that must fail
 
 def test_window_not_covered(wrdata, reduce):
-    time = TIME[TIME < 120e-9]
+    time = TIME[TIME < 25e-9]
     result = reduce("function", write(wrdata, time, *tones(time, 1, 1)))
-    assert result.code == 2 and "window is 5e-08 to 1.5e-07 s" in result.err
+    assert result.code == 2 and "window is 8e-09 to 2.8e-08 s" in result.err
 
 
 def test_non_uniform_sampling(wrdata, reduce):
@@ -65,7 +79,7 @@ def test_non_uniform_sampling(wrdata, reduce):
 
 
 def test_window_off_grid(wrdata, reduce):
-    result = reduce("function", write(wrdata, TIME, *tones(TIME, 1, 1)), "--window", "100.005e-9")
+    result = reduce("function", write(wrdata, TIME, *tones(TIME, 1, 1)), "--window", "20.005e-9")
     assert result.code == 2 and "not a whole number" in result.err
 
 
@@ -83,5 +97,10 @@ def test_missing_source_tone(wrdata, reduce):
 
 
 def test_window_start_off_grid(wrdata, reduce):
-    result = reduce("function", write(wrdata, TIME, *tones(TIME, 1, 1)), "--start", "50.004e-9")
+    result = reduce("function", write(wrdata, TIME, *tones(TIME, 1, 1)), "--start", "8.004e-9")
     assert result.code == 2 and "not on the sample grid" in result.err
+
+
+def test_window_too_short_for_the_tones(wrdata, reduce):
+    result = reduce("function", write(wrdata, TIME, *tones(TIME, 1, 1)), "--window", "10e-9")
+    assert result.code == 2 and "resolves the tones by only 28.1 bins" in result.err
