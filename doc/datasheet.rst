@@ -213,16 +213,17 @@ more at 5.25 GHz, with two tones 20 MHz apart, at every corner, and judges it
 on the Verilog-A model. The model's IIP3 and its 1 dB compression point (P1dB,
 from a single-tone sweep) come from the model bench. The transistor two-tone
 of each band on the extracted core runs outside CI in ``make linearity`` and
-is recorded beside the model's IIP3 at each corner, to show that the model
-does not overstate it.
+is recorded beside the model's IIP3 at each corner, to show how far the model
+may overstate it.
 
 The model figures below are from the model bench of ``signoff run
 signoff/legwin.toml``, which fits the model at each corner to the extracted
 core and then simulates it. The transistor figures are from the two-tone runs
 of ``make linearity`` on the same extracted core, at -34 dBm available per
-tone (Crossings, section Transistor linearity). The transistors lie 0.09 to
-0.34 dB above the model's IIP3 in every band and corner, so the model's
-figures are the lower ones.
+tone (Crossings, section Transistor linearity). The transistors lie 0.10 to
+0.20 dB above the model's IIP3 in seven of the eight bands and corners and
+0.03 dB below it at 5.25 GHz at slow_hot, so the model overstates IIP3 by
+0.03 dB at most.
 
 .. list-table:: IIP3 and P1dB, Verilog-A model and extracted core
    :header-rows: 1
@@ -235,39 +236,40 @@ figures are the lower ones.
      - P1dB at 2.44 GHz, model
      - P1dB at 5.25 GHz, model
    * - tt, code 3
-     - -9.19 dBm
+     - -9.13 dBm
      - -8.95 dBm
-     - -11.26 dBm
+     - -11.19 dBm
      - -11.09 dBm
-     - -18.47 dBm
-     - -20.29 dBm
+     - -18.42 dBm
+     - -20.24 dBm
    * - slow_cold, code 1
-     - -8.78 dBm
+     - -8.63 dBm
      - -8.44 dBm
-     - -12.16 dBm
+     - -12.02 dBm
      - -11.87 dBm
-     - -18.04 dBm
-     - -21.00 dBm
+     - -17.91 dBm
+     - -20.89 dBm
    * - slow_hot, code 1
-     - -10.70 dBm
+     - -10.61 dBm
      - -10.49 dBm
-     - -11.17 dBm
+     - -11.05 dBm
      - -11.08 dBm
-     - -19.82 dBm
-     - -20.20 dBm
+     - -19.75 dBm
+     - -20.08 dBm
    * - fast_cold, code 6
-     - -7.39 dBm
+     - -7.26 dBm
      - -7.13 dBm
-     - -11.47 dBm
+     - -11.37 dBm
      - -11.18 dBm
-     - -16.76 dBm
-     - -20.45 dBm
+     - -16.65 dBm
+     - -20.37 dBm
 
 Every power is the available power of one tone from the 50 ohm source. P1dB
 is input-referred, from the model's single-tone sweep in 1 dB steps. The
 model is fitted to the transistors' compression, so P1dB lies about 9.3 dB
-below its IIP3, as for a cubic. The thinnest margin is IIP3 at 5.25 GHz at
-slow_cold, 1.84 dB above the specification's -14 dBm on the model.
+below its IIP3, as for a cubic. The thinnest margin is IIP3 at 2.44 GHz at
+slow_hot, 1.39 dB above the specification's -12 dBm on the model, and at
+5.25 GHz it is 1.98 dB above -14 dBm at slow_cold.
 
 The model's two-tone took 0.9 s of CPU at tt, code 3, against 573 s for the
 transistor two-tone of the extracted core, about 640 times less. Both ran at
@@ -280,7 +282,7 @@ each ngspice process. This is a record, not a gate.
 At ff, 1.08 V and 85 C with bcs passives (the crossing fast_hot_low, code 6)
 a single tone on the transistors gives an input P1dB of -19.78 dBm at
 2.44 GHz and -20.97 dBm at 5.25 GHz (``make linearity``, extracted core).
-Both are below the model's -18.47 and -20.29 dBm at tt, as they are at
+Both are below the model's -18.42 and -20.24 dBm at tt, as they are at
 slow_hot on the model, because the supply is 1.08 V. The bank does not limit
 them. At code 6 bit 0 is off, and its switch drain stays at 0.52 V or above
 up to -4 dBm available at 2.44 GHz (3.6 dBm into the load) and at 0.87 V or

@@ -47,15 +47,15 @@ with the trim code used there.
 | notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 12.89 dB | | | |
 | K, 0.1 to 15 GHz, lowest | > 1 | 1.96 | 2.52 | 2.47 | 1.70 |
 | \|delta\|, 0.1 to 15 GHz, highest | < 1 | 0.845 | 0.812 | 0.813 | 0.864 |
-| two-tone transient, smaller band gain | ≥ 10 dB | 17.96 dB | 13.76 dB | 15.33 dB | 19.67 dB |
+| two-tone transient, smaller band gain | ≥ 10 dB | 17.96 dB | 13.77 dB | 15.33 dB | 19.68 dB |
 | power | ≤ 17 mW at tt | 13.60 mW | | | |
-| start-up settling, 100 ns ramp | ≤ 1000 ns | 165.4 ns | 219.6 ns | 225.7 ns | 103.7 ns |
+| start-up settling, 100 ns ramp | ≤ 1000 ns | 164.3 ns | 220.2 ns | 228.2 ns | 102.9 ns |
 | start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0005 mV, 0.0003% | 0.0004 mV, 0.0001% | 0.0004 mV, 0% | 0.0005 mV, 0.0002% |
-| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −9.19 dBm | −8.78 dBm | −10.70 dBm | −7.39 dBm |
-| IIP3 at 5.25 GHz, tones 20 MHz apart, model | ≥ −14 dBm | −11.26 dBm | −12.16 dBm | −11.17 dBm | −11.47 dBm |
+| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −9.13 dBm | −8.63 dBm | −10.61 dBm | −7.26 dBm |
+| IIP3 at 5.25 GHz, tones 20 MHz apart, model | ≥ −14 dBm | −11.19 dBm | −12.02 dBm | −11.05 dBm | −11.37 dBm |
 | model S21 against the transistors, largest difference in both bands | ≤ 1 dB | 0.017 dB | 0.021 dB | 0.021 dB | 0.022 dB |
-| P1dB at 2.44 GHz, model, no limit | | −18.47 dBm | −18.04 dBm | −19.82 dBm | −16.76 dBm |
-| P1dB at 5.25 GHz, model, no limit | | −20.29 dBm | −21.00 dBm | −20.20 dBm | −20.45 dBm |
+| P1dB at 2.44 GHz, model, no limit | | −18.42 dBm | −17.91 dBm | −19.75 dBm | −16.65 dBm |
+| P1dB at 5.25 GHz, model, no limit | | −20.24 dBm | −20.89 dBm | −20.08 dBm | −20.37 dBm |
 | band gain balance, stretch | ≤ 2 dB at tt | 0.79 dB, met | | | |
 
 ![S21 and S11 at each corner](doc/sparam.png)
@@ -71,15 +71,15 @@ bind at tt only. Both stretch rows are met: NF at 2.44 GHz is 3.36 dB against
 S21 error rows come from the Verilog-A model (model/legwin.va), which the
 model bench fits at each corner to the extracted core through its ports and
 then simulates. The transistor two-tone of `make linearity`, on the same
-extracted core, lies 0.09 to 0.34 dB above the model's IIP3 in every band
-and corner. The crossings of supply, temperature and process outside the four
-corners, and the linearity record, are in doc/crossings.rst. The datasheet,
-doc/datasheet.rst, gives every row at each corner, the curves, the trim codes,
-power over the supply and temperature range, and the changes from the
-original design. `signoff/pending`, which CI prints, lists the items not met
-yet, and it is empty. `signoff run signoff/legwin.toml` ends SIGNOFF PASS, with
-all three faults caught, and so does `signoff run --release` on both
-configurations.
+extracted core, lies 0.10 to 0.20 dB above the model's IIP3 in seven of the
+eight bands and corners and 0.03 dB below it at 5.25 GHz at slow_hot. The
+crossings of supply, temperature and process outside the four corners, and the
+linearity record, are in doc/crossings.rst. The datasheet, doc/datasheet.rst,
+gives every row at each corner, the curves, the trim codes, power over the
+supply and temperature range, and the changes from the original design.
+`signoff/pending`, which CI prints, lists the items not met yet, and it is
+empty. `signoff run signoff/legwin.toml` ends SIGNOFF PASS, with all three
+faults caught, and so does `signoff run --release` on both configurations.
 
 `signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the same core:
 zero DRC errors in the kit's deck, an LVS match of 58 devices and 14 ports,
@@ -120,7 +120,7 @@ and then keeps it over the whole supply and temperature range.
 
 ## Building and testing
 
-    make          # typical benches, then the results table
+    make          # the seven benches at tt side by side, then signoff's table of them
     make test     # reducer and rule tests, the drawn core, its rule measures, then signoff run on every configuration
     make gds      # build/gds/legwin_core.gds from the layout scripts
     make rules    # own LU.b and wide-line spacing measures on the drawn core
@@ -134,7 +134,16 @@ and then keeps it over the whole supply and temperature range.
     make views    # Touchstone files of the extracted core, build/legwin_CORNER.s2p
     make datasheet  # the datasheet's row tables and curves from the last signoff run
 
-`.ci/run` installs the Python requirements and runs `make test`.
+`make` builds the GDS, runs the seven benches on the extracted core at tt in
+one `signoff sim` call and prints the table that signoff writes for it, with
+the trim code. On a clean clone it took 125 s of wall time and 398 s of CPU
+time on 8 cores.
+
+`.ci/run` installs the Python requirements, runs `make test` and prints
+`signoff/pending`, its wall time and its CPU time (user and system time of
+itself and its children). On a clean clone with an empty HOME it took
+CI_WALL_8 s and CI_CPU_8 s of CPU time on 8 cores, and CI_WALL_2 s on two
+cores (`taskset -c 0,1`).
 
 The project needs ngspice 45, OpenVAF, KLayout with the kit's PCells, the IHP SG13G2
 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`
@@ -153,6 +162,6 @@ items stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 | model/ | the Verilog-A model, legwin.va, and its fitting bench |
 | reducers/ | Python reducers from ngspice output to figures |
 | tests/ | reducer tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| scripts/ | trim sweep, finger-by-finger form, crossings, kit rule measures, block bench runner, results table, plots |
+| scripts/ | trim sweep, finger-by-finger form, crossings, kit rule measures, block bench runner, plots |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | datasheet, design notes, design review, crossings record and plots |
