@@ -853,12 +853,17 @@ Model bench
      gate2 a3 moved 0.23 dB.
 
 Whole CI
-   After the cuts ``.ci/run`` on a clean clone with an empty HOME took
-   CI_WALL_8 s of wall time and CI_CPU_8 s of CPU time on 8 cores. On two
-   cores (``taskset -c 0,1 bash .ci/run``, clean clone, empty HOME) it passed
-   in CI_WALL_2 s with CI_CPU_2 s of CPU time, inside the 55 minutes aimed at
-   and leaving room below CI's 120-minute limit for the benches of the
-   enable, ESD and low-gain modes.
+   After the cuts ``.ci/run`` on a clean clone with an empty HOME took 566 s
+   of wall time and 3,230 s (53.8 minutes) of CPU time on 8 cores, against
+   2,255 s and 237.7 CPU-minutes before. On two cores (``taskset -c 0,1 bash
+   .ci/run``, clean clone, empty HOME) it took 1,753 s (29 minutes) with
+   3,151 s of CPU time, against 5,584 s before and inside the 55 minutes
+   aimed at. Both runs passed 204 tests, ended SIGNOFF PASS on both
+   configurations (26 of 26 rows and 3 of 3 faults of the whole amplifier,
+   2 of 2 rows and 1 of 1 fault of the drawn core), and printed an empty
+   signoff/pending. That leaves about 125
+   CPU-minutes below the 180 budgeted for CI with the benches of the enable,
+   ESD and low-gain modes.
 
 Failures and fixes
 ------------------

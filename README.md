@@ -141,9 +141,9 @@ time on 8 cores.
 
 `.ci/run` installs the Python requirements, runs `make test` and prints
 `signoff/pending`, its wall time and its CPU time (user and system time of
-itself and its children). On a clean clone with an empty HOME it took
-CI_WALL_8 s and CI_CPU_8 s of CPU time on 8 cores, and CI_WALL_2 s on two
-cores (`taskset -c 0,1`).
+itself and its children). On a clean clone with an empty HOME it took 566 s
+of wall time and 3,230 s of CPU time on 8 cores, and 1,753 s with 3,151 s of
+CPU time on two cores (`taskset -c 0,1`).
 
 The project needs ngspice 45, OpenVAF, KLayout with the kit's PCells, the IHP SG13G2
 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`
