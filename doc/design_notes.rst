@@ -631,8 +631,8 @@ runs higher, because the runs share the machine.
 Each bench was cut without easing a row: every row keeps its corners, the
 mismatch rows their 30 samples and every fault its row. The CPU times below
 are of one ``signoff sim signoff/legwin.toml BENCH --corner tt --samples 0``
-run on the extracted core at tt, code 3, with little else running (user and
-system time of signoff and its children).
+run on the extracted core at tt, code 3, while few other runs shared the
+machine (user and system time of signoff and its children).
 
 .. list-table:: CPU time of one bench run at tt, code 3, extracted core
    :header-rows: 1

@@ -21,7 +21,7 @@ PAD_FARAD = 100e-15
 # ac span covers the third harmonic of the upper band, on a 10 MHz grid
 AC_SPAN = ("0.1g", "16g", 1591)
 
-# stepped single tone: available dBm per step, and periods of ramp, settling and window
+# stepped single tone: available dBm per step, and the ramp, settling and window times in s
 FIT_LEVELS = [-36.0, -26.0, -21.0]
 SWEEP_LEVELS = [float(level) for level in range(-30, 1)]
 TIMING = {"fit": (1.2e-9, 2e-9, 2e-9), "sweep": (1.2e-9, 2e-9, 4e-9)}
