@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise function startup startup_slow startup_held model
+BENCHES := sparam noise function startup startup_slow startup_held enable isolation model
 TYPICAL := build/signoff/legwin.sim.typical
 
-.PHONY: all typical test pytest gds rules signoff trim finger crossings linearity plot png views datasheet cases clean
+.PHONY: all typical test pytest gds rules signoff trim finger crossings linearity enable_records plot png views datasheet cases clean
 
 all: typical
 
@@ -55,6 +55,11 @@ crossings: build
 linearity: build
 	$(PYTHON) scripts/linearity.py $(LINEARITY_FLAGS)
 	$(PYTHON) scripts/twotone_cpu.py
+
+# sleep current at ff, 1.32 V, 85 C with code 7, en held low over a 1 ms supply ramp, and the gain
+# through a wake-up, outside CI, recorded in doc/crossings.rst
+enable_records: build
+	$(PYTHON) scripts/enable_records.py
 
 # doc/sparam.png from the sparam runs of the last signoff run
 plot:

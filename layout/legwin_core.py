@@ -241,6 +241,15 @@ def draw(layout):
     fill(core, ["Metal3"], box(min(drops), vbp_y, max(drops) + 1.0, vbp_y + 1.0))
     metal, pin = ref.pins["vdd"]
     escape(core, metal, pin, ref.box, BUS - 1.0)
+
+    # en in from the right edge, en_b up to the bank
+    metal, pin = ref.pins["en"]
+    fill(core, [metal], box(pin.left, pin.bottom, right, pin.top))
+    labels["en"] = (metal, pya.DPoint(right - 1.0, pin.center().y))
+    metal, pin = ref.pins["en_b"]
+    riser = bank.pin("en_b")
+    fill(core, [metal], box(pin.left, pin.bottom, riser.right, pin.top))
+    fill(core, [metal], box(riser.left, pin.bottom, riser.right, riser.top))
     metal, pin = ref.pins["vss"]
     escape(core, metal, pin, ref.box, vss_bus.bottom + 1.0)
 

@@ -18,6 +18,12 @@ SIZES = {
     "ms1": {"w": 1.0, "l": 1.0, "ng": 1},
     "ms2": {"w": 0.15, "l": 10.0, "ng": 1},
     "ms3": {"w": 1.0, "l": 0.5, "ng": 1},
+    "meni": {"w": 1.0, "l": 0.13, "ng": 1},
+    "menp": {"w": 2.0, "l": 0.13, "ng": 1},
+    "mcn": {"w": 1.0, "l": 0.5, "ng": 1},
+    "mcs": {"w": 1.0, "l": 0.5, "ng": 1},
+    "mcp": {"w": 1.0, "l": 0.5, "ng": 1},
+    "mcv": {"w": 2.0, "l": 0.13, "ng": 1},
     "cdec": {"w": 40.0, "l": 40.0},
 }
 
@@ -29,6 +35,13 @@ RAIL = 3.0
 PITCH = 4.6
 BUS = 1.0
 SPACE = 0.6
+
+# enable devices: nmos column below ms3, pmos row above ms2, Metal2 risers at the right
+N_COLUMN_X = 50.0
+N_ROW_Y = {"meni": 12.6, "mcn": 15.4, "mcs": 18.2}
+P_ROW_Y = 38.5
+P_ROW_X = {"mcv": 44.0, "mcp": 46.6, "menp": 49.6}
+NBIAS_X, EN_B_X, EN_X = 53.7, 54.5, 55.3
 
 
 
@@ -89,7 +102,7 @@ def draw(layout):
     p_y = kit.snap(buses["pbias"][1] + 1.3)
     p_join = (p_y - 0.8, p_y - 0.4)
     height = kit.snap(p_y + p_active.width() + 0.5 + RAIL)
-    width = 54.0
+    width = 57.0
 
     def rotated(unit, x, y_unit):
         cell.insert(pya.DCellInstArray(unit.cell_index(),
@@ -131,8 +144,9 @@ def draw(layout):
     kit.via_stack(cell, "Metal1", "Metal3", 1.0, buses["pbias"][0], 2.6, p_join[1])
 
     # bias buses, vbp out to the right edge
+    ends = {"vbp": (x0, width), "nbias": (1.0, NBIAS_X + 0.4), "pbias": (1.0, 52.6)}
     for net, (bottom, top) in buses.items():
-        kit.rect(cell, "Metal3", 1.0 if net != "vbp" else x0, bottom, width if net == "vbp" else 52.6, top)
+        kit.rect(cell, "Metal3", ends[net][0], bottom, ends[net][1], top)
     port("vbp", "Metal3", pya.DBox(width - 1.0, buses["vbp"][0], width, buses["vbp"][1]))
 
     # rails and ties
@@ -203,14 +217,79 @@ def draw(layout):
     kit.place(cell, ms2, ms2_x, ms2_y)
     pads = kit.child_boxes(ms2, "Metal1", ms2_x, ms2_y)
     gate = kit.child_boxes(ms2, "GatPoly", ms2_x, ms2_y)[0]
-    kit.rect(cell, "GatPoly", vss_x, gate.bottom - 0.6, vss_x + 1.0, gate.bottom)
-    kit.rect(cell, "Cont", vss_x + 0.42, gate.bottom - 0.45, vss_x + 0.58, gate.bottom - 0.29)
-    kit.rect(cell, "Metal1", vss_x, top_tie, vss_x + 1.0, gate.bottom - 0.2)
     kit.rect(cell, "Metal1", pads[0].left, pads[0].top, pads[0].right, height - RAIL + 0.1)
     pad = pads[-1]
     kit.rect(cell, "Metal1", start_x - 0.15, pad.bottom - 0.04, start_x + 0.15, pad.top + 0.04)
     kit.rect(cell, "Via1", start_x - 0.095, pad.center().y - 0.095, start_x + 0.095, pad.center().y + 0.095)
     kit.rect(cell, "Metal2", start_x - 0.15, drain.bottom + 0.1, start_x + 0.15, pad.top + 0.05)
+
+    # enable inverter and sleep clamps
+    def device(name, kind, x, y, side):
+        placed = mos(layout, kind, SIZES[name])
+        kit.place(cell, placed, x, y)
+        strips = kit.child_boxes(placed, "Metal1", x, y)
+        bar = kit.gate_strap(cell, kit.child_boxes(placed, "GatPoly", x, y), side)
+        return strips[0], strips[-1], bar
+
+    def to_column(bar, column):
+        kit.rect(cell, "Metal1", bar.right, bar.bottom, column + 0.3, bar.top)
+        middle = bar.center().y
+        kit.rect(cell, "Via1", column + 0.055, middle - 0.095, column + 0.245, middle + 0.095)
+
+    # nmos sources on the vss tie line, like ms3
+    drains, bars = {}, {}
+    for name in ("meni", "mcn", "mcs"):
+        source, drains[name], bars[name] = device(name, "nmos", N_COLUMN_X, N_ROW_Y[name], "top")
+        kit.rect(cell, "Metal1", vss_x + 0.5, source.center().y - 0.3, source.right, source.center().y + 0.3)
+        kit.strip_vias(cell, drains[name])
+        to_column(bars[name], EN_X if name == "meni" else EN_B_X)
+    en_low = bars["meni"].bottom
+
+    # inverter drain to the en_b column, clamp drains to nbias and to start
+    strip = drains["meni"]
+    en_b_low = strip.bottom + 0.15
+    kit.rect(cell, "Metal2", strip.center().x - 0.15, en_b_low, EN_B_X + 0.3, strip.top - 0.15)
+    strip = drains["mcn"]
+    kit.rect(cell, "Metal2", strip.left - 0.07, strip.bottom + 0.15, NBIAS_X + 0.3, strip.top - 0.15)
+    kit.rect(cell, "Metal2", NBIAS_X, strip.bottom + 0.15, NBIAS_X + 0.3, buses["nbias"][1])
+    kit.via_stack(cell, "Metal2", "Metal3", NBIAS_X - 0.1, buses["nbias"][0] + 0.05, NBIAS_X + 0.4,
+                  buses["nbias"][1] - 0.05)
+    strip = drains["mcs"]
+    kit.rect(cell, "Metal2", strip.left - 0.07, strip.bottom + 0.15, strip.right + 0.07, drain.bottom + 0.2)
+
+    # pmos sources up to the vdd rail, gates on one Metal1 line out to the en column
+    drains, bars = {}, []
+    for name in ("mcv", "mcp", "menp"):
+        source, drains[name], bar = device(name, "pmos", P_ROW_X[name], P_ROW_Y, "bottom")
+        bars.append(bar)
+        kit.rect(cell, "Metal1", source.left, source.top, source.right, height - RAIL + 0.1)
+        kit.strip_vias(cell, drains[name])
+    to_column(bars[0], EN_X)
+    line = pya.DBox(bars[0].left, bars[0].bottom, EN_X + 0.3, bars[0].top)
+    for name, net in (("mcv", "vbp"), ("mcp", "pbias")):
+        centre = drains[name].center().x
+        bottom, top = buses[net]
+        kit.rect(cell, "Metal2", centre - 0.15, bottom + 0.1, centre + 0.15, drains[name].top)
+        kit.via_stack(cell, "Metal2", "Metal3", centre - 0.2, bottom + 0.05, centre + 0.2, top - 0.05)
+
+    # ms2's gate taken up to the inverter output
+    centre = drains["menp"].center().x
+    kit.rect(cell, "GatPoly", centre - 0.2, gate.top - 0.05, centre + 0.2, gate.top + 0.55)
+    kit.rect(cell, "Cont", centre - 0.08, gate.top + 0.275, centre + 0.08, gate.top + 0.435)
+    kit.rect(cell, "Metal1", centre - 0.2, gate.top + 0.195, centre + 0.2, gate.top + 1.0)
+    link = pya.DBox(centre - 0.15, gate.top + 0.545, EN_B_X + 0.3, gate.top + 1.045)
+    kit.rect(cell, "Via1", centre - 0.095, link.center().y - 0.095, centre + 0.095, link.center().y + 0.095)
+    kit.rect(cell, "Metal2", link.left, link.bottom, link.right, link.top)
+    kit.rect(cell, "Metal2", link.left, link.bottom, link.left + 0.3, drains["menp"].top)
+
+    # en and en_b columns, out to the right edge
+    kit.rect(cell, "Metal2", EN_B_X, en_b_low, EN_B_X + 0.3, link.top)
+    kit.rect(cell, "Metal2", EN_X, en_low, EN_X + 0.3, line.top)
+    kit.via_stack(cell, "Metal2", "Metal3", EN_B_X - 0.05, link.bottom, EN_B_X + 0.35, link.top)
+    kit.rect(cell, "Metal3", EN_B_X - 0.05, link.bottom, width, link.top)
+    port("en_b", "Metal3", pya.DBox(width - 1.0, link.bottom, width, link.top))
+    kit.rect(cell, "Metal2", EN_X, line.top - 0.6, width, line.top)
+    port("en", "Metal2", pya.DBox(width - 1.0, line.top - 0.6, width, line.top))
 
     # decoupling capacitor over the arrays, vdd plate below
     cdec = SIZES["cdec"]

@@ -13,6 +13,7 @@ SIZES = {
     "units": (1, 2, 4),
     "switch": ({"w": 26, "l": 0.13, "ng": 10}, {"w": 52, "l": 0.13, "ng": 20}, {"w": 104, "l": 0.13, "ng": 40}),
     "pullup": {"w": 0.5, "l": 98},
+    "pullup_switch": {"w": 4, "l": 0.13, "ng": 1},
     "decouple": ({"w": 10, "l": 10}, {"w": 10, "l": 20}, {"w": 20, "l": 20}),
 }
 
@@ -44,6 +45,12 @@ BANK_BAR = (21.6, 18.4, 75.1, 27.5)
 BANK_RISER = (36.0, 44.0)
 
 RAIL_TOP = 1.6
+
+# pull-up switch in its own well left of the resistor taps, en_b riser at the left edge
+SUPPLY_SWITCH_X, SUPPLY_SWITCH_Y = -5.0, 1.6
+SUPPLY_TAP_X = -3.4
+EN_B_X = -7.0
+HEAD_BAR = (2.2, 3.4)
 
 # arrays of more than three rows and columns need a wider via space
 RAIL_VIAS = (0.15, 1.45)
@@ -103,10 +110,43 @@ def pullup(cell, bit):
     kit.rect(cell, "Metal1", left + 0.02, head_high[0], right + 0.48, head_high[1])
 
     kit.via_stack(cell, "Metal1", "Metal2", left + 0.02, head_low[0], left + 0.48, head_low[1])
-    kit.rect(cell, "Metal2", left + 0.02, 2.2, left + 0.48, head_low[1])
+    kit.rect(cell, "Metal2", left + 0.02, HEAD_BAR[0], left + 0.48, head_low[1])
     kit.via_stack(cell, "Metal1", "Metal3", right + 0.02, head_low[0], right + 0.48, head_low[1])
     kit.rect(cell, "Metal2", right + 0.02, head_low[0] - 0.1, right + 0.48, head_low[1])
     return right + 0.25
+
+
+def supply_switch(cell):
+    """The pmos that feeds the pull-up heads, with its well tie; returns the vdd pin and the en_b pin."""
+    layout = cell.layout()
+    size = SIZES["pullup_switch"]
+    device = kit.pcell(layout, "pmos", w=kit.um(size["w"]), l=kit.um(size["l"]), ng=size["ng"])
+    x0, y0 = SUPPLY_SWITCH_X, SUPPLY_SWITCH_Y
+    kit.place(cell, device, x0, y0)
+    drain, source = kit.child_boxes(device, "Metal1", x0, y0)
+    tap = kit.pcell(layout, "ntap1", w="1u", l=kit.um(size["w"]))
+    kit.place(cell, tap, SUPPLY_TAP_X, y0)
+    kit.rect(cell, "NWell", x0 - 0.6, y0 - 0.5, SUPPLY_TAP_X + 1.3, y0 + size["w"] + 0.5)
+
+    # source and tie to vdd below the device
+    # the tap's own Metal1 starts 0.17 um inside its Activ, so the strap runs up into it
+    kit.rect(cell, "Metal1", source.left, y0 - 1.0, SUPPLY_TAP_X + 0.92, y0 + 0.05)
+    kit.rect(cell, "Metal1", SUPPLY_TAP_X + 0.08, y0 - 1.0, SUPPLY_TAP_X + 0.92, y0 + 0.4)
+    kit.via_stack(cell, "Metal1", "Metal2", source.left, 0.0, SUPPLY_TAP_X + 0.92, y0 - 0.3)
+
+    # drain over to the pull-up heads
+    kit.strip_vias(cell, drain)
+    centre = drain.center().x
+    kit.rect(cell, "Metal2", centre - 0.15, drain.bottom, centre + 0.15, drain.top)
+    kit.rect(cell, "Metal2", centre - 0.15, HEAD_BAR[0], RES_X + 0.5, HEAD_BAR[1])
+
+    # gate up and over to the en_b riser
+    bar = kit.gate_strap(cell, kit.child_boxes(device, "GatPoly", x0, y0), "top")
+    kit.rect(cell, "Metal1", EN_B_X, bar.bottom, bar.right, bar.top)
+    kit.via_stack(cell, "Metal1", "Metal3", EN_B_X, bar.bottom - 0.2, EN_B_X + 0.6, bar.top + 0.2)
+    kit.rect(cell, "Metal3", EN_B_X, 0.0, EN_B_X + 0.6, bar.top + 0.2)
+    return (pya.DBox(source.left, 0.0, SUPPLY_TAP_X + 0.92, 1.0),
+            pya.DBox(EN_B_X, 0.0, EN_B_X + 0.6, 1.0))
 
 
 def draw(layout):
@@ -194,10 +234,11 @@ def draw(layout):
     kit.rect(cell, "Metal1", 1.0, 0.0, east, RAIL_TOP)
     kit.rect(cell, "Metal2", 12.0, 0.0, east, RAIL_TOP)
     kit.via_stack(cell, "Metal1", "Metal2", 12.0, RAIL_VIAS[0], east, RAIL_VIAS[1])
-    kit.rect(cell, "Metal2", RES_X, 2.2, RES_X + 4 * RES_PITCH + 0.5, 3.4)
-    kit.rect(cell, "Metal2", 5.0, 0.0, 7.0, 3.4)
+    kit.rect(cell, "Metal2", RES_X, HEAD_BAR[0], RES_X + 4 * RES_PITCH + 0.5, HEAD_BAR[1])
+    vdd, en_b = supply_switch(cell)
     pins["vss"] = ("Metal2", pya.DBox(12.0, 0.0, east, RAIL_TOP))
-    pins["vdd"] = ("Metal2", pya.DBox(5.0, 0.0, 7.0, 1.0))
+    pins["vdd"] = ("Metal2", vdd)
+    pins["en_b"] = ("Metal3", en_b)
 
     for name, (metal, box) in pins.items():
         kit.label(cell, metal, name, box.center().x, box.center().y)

@@ -14,7 +14,7 @@ STATE_LIMIT_MV = 10
 SUPPLY_LIMIT_PCT = 5
 
 
-def read_operating_point(path):
+def read_operating_point(path, nodes=NODES):
     values = {}
     for line, text in enumerate(read_text(path).splitlines(), 1):
         fields = [field for field in text.split() if field != "="]
@@ -28,7 +28,7 @@ def read_operating_point(path):
         values[name] = number(value, path, line)
     if not values:
         raise ReducerError(f"{path}: empty file")
-    for name in NODES + ("supply_current",):
+    for name in nodes + ("supply_current",):
         if name not in values:
             raise ReducerError(f"{path}: no value for {name}")
     if values["supply_current"] <= 0:

@@ -496,12 +496,13 @@ def write_doc(report_folder=REPORT, config_path=CONFIG, blocks_path=BUILD / "blo
             text.append(list_table(titles[deck], header, lines))
             missed += [(deck, cells[0], "run", cells[1], "no limit") for cells in lines if cells[1] != "passed"]
 
-    # the linearity section belongs to scripts/linearity.py and is carried over
+    # the linearity and enable sections belong to scripts/linearity.py and scripts/enable_records.py
     doc = pathlib.Path(doc)
     old = doc.read_text() if doc.is_file() else ""
-    start, end = old.find(".. linearity start"), old.find(".. linearity end")
-    if 0 <= start < end:
-        text.append(old[start:end + len(".. linearity end")] + "\n")
+    for name in ("linearity", "enable"):
+        start, end = old.find(f".. {name} start"), old.find(f".. {name} end")
+        if 0 <= start < end:
+            text.append(old[start:end + len(f".. {name} end")] + "\n")
     doc.write_text("\n".join(text))
     return missed
 

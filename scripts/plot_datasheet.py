@@ -1,6 +1,6 @@
-"""Plot the datasheet curves, doc/datasheet_{sparam,nf,model}.png, from the runs of a signoff run.
+"""Plot the datasheet curves, doc/datasheet_{sparam,nf,model,wake}.png, from the runs of a signoff run.
 
-usage: scripts/plot_datasheet.py [RUN_FOLDER] [--out FOLDER] [--figures sparam nf model]
+usage: scripts/plot_datasheet.py [RUN_FOLDER] [--out FOLDER] [--figures sparam nf model wake]
 """
 
 import argparse
@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from datasheet_tables import DEFAULT_RUN, DatasheetError, configuration, run_summary, trim_codes  # noqa: E402
+from reducers.enable import crossings  # noqa: E402
 from reducers.noise import SOURCE_NOISE  # noqa: E402
 from reducers.table import EDGE_TOLERANCE, ReducerError, read_table  # noqa: E402
 
@@ -154,10 +155,45 @@ def plot_model(curves, labels, footer, path):
     finish(figure, "Verilog-A model against transistors", footer, path)
 
 
+WAKE_CORNERS = ("tt", "slow_cold")
+
+
+def wake_data(run, corners):
+    curves = {}
+    for corner in WAKE_CORNERS:
+        if corner not in corners:
+            raise DatasheetError(f"the run has no corner {corner}")
+        table = read_table(run / "enable" / corner / "enable.dat", "time")
+        en = table.real("en_pin")
+        rises = [moment for moment, direction in crossings(table.scale, en, en.max() / 2) if direction == "rise"]
+        if not rises:
+            raise DatasheetError(f"{table.path}: en never rises")
+        shown = (table.scale >= rises[0] - 50e-9) & (table.scale <= rises[0] + 1000e-9)
+        curves[corner] = (1e9 * (table.scale[shown] - rises[0]), 1e3 * table.real("supply_current")[shown],
+                          table.real("vbp")[shown])
+    return curves
+
+
+def plot_wake(curves, labels, footer, path):
+    figure, (current, bias) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    for corner, (time, supply, vbp) in curves.items():
+        current.plot(time, supply, linewidth=1, label=labels[corner])
+        bias.plot(time, vbp, linewidth=1, label=labels[corner])
+    current.set_ylabel("supply current (mA)")
+    bias.set_ylabel("vbp (V)")
+    bias.set_xlabel("time from en crossing vdd/2 after 2.25 us of sleep (ns)")
+    bias.set_xlim(-50, 1000)
+    for axes in (current, bias):
+        axes.grid(True, linewidth=0.5)
+    current.legend(loc="lower right", fontsize="small")
+    finish(figure, "Wake-up", footer, path)
+
+
 FIGURES = {
     "sparam": (sparam_data, plot_sparam, "datasheet_sparam.png"),
     "nf": (noise_data, plot_noise, "datasheet_nf.png"),
     "model": (model_data, plot_model, "datasheet_model.png"),
+    "wake": (wake_data, plot_wake, "datasheet_wake.png"),
 }
 
 

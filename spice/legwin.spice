@@ -1,8 +1,8 @@
 * legwin: core and inductors
 .include inductor.spice
 
-.subckt legwin rfin rfout trim2 trim1 trim0 vdd vss
-xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 vdd vss legwin_core
+.subckt legwin rfin rfout trim2 trim1 trim0 en vdd vss
+xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en vdd vss legwin_core
 
 * gate peaking, Q = 10 at each gate resonance
 * 5.65 and 8.6 GHz with the loaded gate capacitance of the extracted devices, above the high band

@@ -4,7 +4,7 @@
 .include reference.spice
 .include trim_bank.spice
 
-.subckt legwin_core rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 vdd vss
+.subckt legwin_core rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en vdd vss
 * 6 pF: 5 ohm at 5.25 GHz against the 50 ohm source
 xccin in1 rfin cap_cmim w=63u l=63u
 xstage1 in1 gate1 out1 vbp vdd vss stage1
@@ -14,8 +14,8 @@ xstage2 in2 gate2 out2 vbp vdd vss stage2
 * 6 pF: 5 ohm at 5.25 GHz in series with the 50 ohm port
 xccout out2 rfout cap_cmim w=63u l=63u
 * nbias and pbias are core nets, so that benches reach them by one name on the schematic and the extracted core
-xreference vbp nbias pbias vdd vss reference
-xbank bank trim2 trim1 trim0 vdd vss trim_bank
+xreference vbp nbias pbias en en_b vdd vss reference
+xbank bank trim2 trim1 trim0 en_b vdd vss trim_bank
 
 * supply decoupling, about 20 pF
 * about 3 ohm in series damps the 1 nH supply route against it (q near 2),

@@ -6,8 +6,8 @@
 .include $ROOT/benches/common/harness.spice
 .options method=gear reltol=1e-4
 
-xlna rfin rfout trim2 trim1 trim0 vdd 0 legwin
-xharness supply vdd trim2 trim1 trim0 0 harness
+xlna rfin rfout trim2 trim1 trim0 en vdd 0 legwin
+xharness supply vdd trim2 trim1 trim0 supply en 0 harness
 vsupply supply 0 {vdd}
 
 * 50 ohm ports behind 100 fF pads

@@ -34,7 +34,7 @@ Cpad rfout 0 100f
 Rload rfout 0 50
 XL1 rfout 0 lumped_inductor l={l1} fq=2.44g
 XL2 rfout bank lumped_inductor l={l2} fq=3.5g
-Xbank bank trim2 trim1 trim0 vdd 0 trim_bank
+Xbank bank trim2 trim1 trim0 0 vdd 0 trim_bank
 
 * same source into the bare port
 Ireference 0 reference dc 0 ac 1
@@ -51,7 +51,7 @@ Rprobe probe 0 1meg
 Rprobe_trim2 trim2src probe_trim2 1k
 Rprobe_trim1 trim1src probe_trim1 1k
 Rprobe_trim0 trim0src probe_trim0 1k
-Xprobe probe probe_trim2 probe_trim1 probe_trim0 vdd 0 trim_bank
+Xprobe probe probe_trim2 probe_trim1 probe_trim0 0 vdd 0 trim_bank
 
 .control
 set failed = 0

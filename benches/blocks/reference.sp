@@ -17,7 +17,7 @@ xm4 drain4 pgate2 vdd vdd sg13_lv_pmos w=175u l=0.13u ng=35 rfmode=1
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 1
 vsense vdd vdd_reference 0
-xreference vbp nbias pbias vdd_reference 0 reference
+xreference vbp nbias pbias vdd_reference en_b vdd_reference 0 reference
 xload vbp vdd drain2 drain4 stage_load
 vhold2 drain2 0 dc 0.6 pwl(0 0 {ramp} 0.6)
 vhold4 drain4 0 dc 0.6 pwl(0 0 {ramp} 0.6)
@@ -30,7 +30,7 @@ vhold4 drain4 0 dc 0.6 pwl(0 0 {ramp} 0.6)
 vsupply_held supply_held 0 {vdd*held_supply}
 rsupply_held supply_held vdd_held 1
 vsense_held vdd_held vdd_reference_held 0
-xheld vbp_held nbias_held pbias_held vdd_reference_held 0 reference
+xheld vbp_held nbias_held pbias_held vdd_reference_held en_b_held vdd_reference_held 0 reference
 xload_held vbp_held vdd_held drain2_held drain4_held stage_load
 vhold2_held drain2_held 0 {0.6*held_supply}
 vhold4_held drain4_held 0 {0.6*held_supply}
