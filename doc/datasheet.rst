@@ -30,9 +30,10 @@ constant-gm reference with a start-up circuit.
                                                                            (trim[2:0])
 
 The drawn core ``legwin_core`` contains both inverter stages, R1 and R2, the
-coupling, bias and decoupling capacitors, the reference and the C2 bank with
-its switches. The inductors L1 to L4 and the pads are placed outside it. The
-amplifier ``legwin`` is the core with the four inductors.
+coupling, bias and decoupling capacitors, the reference with its enable
+inverter and sleep clamps, and the C2 bank with its switches. The inductors
+L1 to L4 and the pads are placed outside it. The amplifier ``legwin`` is the
+core with the four inductors.
 
 Ports
 -----
@@ -54,6 +55,10 @@ Ports
      - static input
      - C2 bank code, binary, trim2 is the MSB. Each pin must be driven to vdd
        or vss, because the core holds no pull resistor on it.
+   * - en
+     - digital input
+     - 1.2 V CMOS, high runs the amplifier and low puts it to sleep (section
+       Enable). It must be driven to vdd or vss and has no pull resistor.
    * - vdd
      - supply
      - 1.08 to 1.32 V, at most 1 nH and 0.5 ohm from the supply source.
@@ -68,7 +73,7 @@ Ports
    * - port
      - direction
      - connection
-   * - rfin, rfout, trim2, trim1, trim0, vdd, vss
+   * - rfin, rfout, trim2, trim1, trim0, en, vdd, vss
      - as above
      - the pins of ``legwin``.
    * - in1
@@ -107,7 +112,9 @@ is -40 to 85 C. Both RF ports are 50 ohm, and each pad is taken as 100 fF to
 vss, an estimate, because the kit's bondpad model has no capacitance. The
 supply is characterised through 1 nH and 0.5 ohm in series, the largest supply
 impedance that may be placed between the supply source and vdd. In every
-testbench the trim pins are driven from the supply or vss through 1 kohm.
+testbench the trim pins and en are driven from the supply or vss through
+1 kohm, and en moves with 100 ps edges where it moves. Every figure outside
+the section Enable is taken with en high.
 
 .. list-table:: Characterisation corners
    :header-rows: 1
@@ -219,8 +226,10 @@ may overstate it.
 The model figures below are from the model bench of ``signoff run
 signoff/legwin.toml``, which fits the model at each corner to the extracted
 core and then simulates it. The transistor figures are from the two-tone runs
-of ``make linearity`` on the same extracted core, at -34 dBm available per
-tone (Crossings, section Transistor linearity). The transistors lie 0.10 to
+of ``make linearity`` at -34 dBm available per tone (Crossings, section
+Transistor linearity), on the extracted core as it was before the enable was
+added. The enable moved no model IIP3 by more than 0.01 dB between the two
+signoff runs, and the linearity record was not run again. The transistors lie 0.10 to
 0.20 dB above the model's IIP3 in seven of the eight bands and corners and
 0.03 dB below it at 5.25 GHz at slow_hot, so the model overstates IIP3 by
 0.03 dB at most.
@@ -236,26 +245,26 @@ tone (Crossings, section Transistor linearity). The transistors lie 0.10 to
      - P1dB at 2.44 GHz, model
      - P1dB at 5.25 GHz, model
    * - tt, code 3
-     - -9.13 dBm
+     - -9.14 dBm
      - -8.95 dBm
      - -11.19 dBm
      - -11.09 dBm
-     - -18.42 dBm
+     - -18.43 dBm
      - -20.24 dBm
    * - slow_cold, code 1
-     - -8.63 dBm
+     - -8.64 dBm
      - -8.44 dBm
      - -12.02 dBm
      - -11.87 dBm
-     - -17.91 dBm
+     - -17.92 dBm
      - -20.89 dBm
    * - slow_hot, code 1
      - -10.61 dBm
      - -10.49 dBm
      - -11.05 dBm
      - -11.08 dBm
-     - -19.75 dBm
-     - -20.08 dBm
+     - -19.76 dBm
+     - -20.09 dBm
    * - fast_cold, code 6
      - -7.26 dBm
      - -7.13 dBm
@@ -281,8 +290,9 @@ each ngspice process. This is a record, not a gate.
 
 At ff, 1.08 V and 85 C with bcs passives (the crossing fast_hot_low, code 6)
 a single tone on the transistors gives an input P1dB of -19.78 dBm at
-2.44 GHz and -20.97 dBm at 5.25 GHz (``make linearity``, extracted core).
-Both are below the model's -18.42 and -20.24 dBm at tt, as they are at
+2.44 GHz and -20.97 dBm at 5.25 GHz (``make linearity``, extracted core
+before the enable was added).
+Both are below the model's -18.43 and -20.24 dBm at tt, as they are at
 slow_hot on the model, because the supply is 1.08 V. The bank does not limit
 them. At code 6 bit 0 is off, and its switch drain stays at 0.52 V or above
 up to -4 dBm available at 2.44 GHz (3.6 dBm into the load) and at 0.87 V or
@@ -327,7 +337,10 @@ of 17 mW, which applies at typical only. Over the supply and temperature range
 the power of the tt process was recorded at the four crossings of the
 crossings record (Crossings, section Whole LNA), made by ``make crossings``
 with ``signoff run build/crossings/crossings.toml --only spec`` on the
-extracted core, from the held start-up testbench with code 3.
+extracted core as it was before the enable was added, from the held start-up
+testbench with code 3. The crossings were not run again with the enable in,
+whose devices are off or fully on while the amplifier runs. The power at tt
+reads 13.60 mW with and without it.
 
 .. list-table:: Supply power of the tt process
    :header-rows: 1
@@ -361,13 +374,101 @@ The highest power recorded is 20.30 mW at 1.32 V and 85 C. It is above 17 mW,
 but it misses no row of the specification, which bounds power at typical only.
 The crossings do not record the power of the ss and ff processes.
 
+Enable
+------
+
+en is a 1.2 V CMOS input, active high. With en high the amplifier runs as
+in every other section. With en low it sleeps: one sg13_lv inverter in the
+reference makes en_b, NMOS clamps hold nbias and the start node at vss, PMOS
+clamps hold pbias and vbp at vdd, the start-up pull-up ms2 is switched off
+by en_b, and a PMOS switch opens the supply of the C2 bank's three pull-ups.
+With vbp at vdd both PMOS devices of each inverter are off, out1 and out2
+fall to vss through the NMOS devices, and what is left is leakage. en may
+be raised or lowered at any time; it needs no sequence with the supply or
+with trim[2:0], which may stay driven in sleep.
+
+The rows below are from ``signoff run signoff/legwin.toml`` on the extracted
+core, with the codes of the process (tt 3, ss 1, ff 6). The enable bench
+lowers en at 10 ns, raises it after 2.25 us of sleep, lowers it again 1.5 us
+later for 50 ns and raises it once more. The wake-up is timed from en
+crossing vdd/2 until in1, out1, in2, out2, vbp, pgate1 and pgate2 stay
+within 10 mV and the supply current within 2% of the running operating
+point (the ``.op`` of the same netlist with en high). At every corner the
+supply current is the last to settle. The sleep current is the mean supply
+current over 200 ns from 2 us after en falls. The isolation bench is the
+S-parameter bench with en held low.
+
+.. list-table:: Enable rows, extracted core
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt, code 3
+     - slow_cold, code 1
+     - slow_hot, code 1
+     - fast_cold, code 6
+   * - wake-up after 2.25 us of sleep
+     - ≤ 1000 ns
+     - 276.7 ns
+     - 359.8 ns
+     - 346.8 ns
+     - 218.9 ns
+   * - wake-up after 50 ns of sleep
+     - ≤ 1000 ns
+     - 258.3 ns
+     - 327.1 ns
+     - 313.9 ns
+     - 209.5 ns
+   * - sleep current
+     - ≤ 1 uA
+     - 0.131 uA
+     - 0.059 uA
+     - 0.251 uA
+     - 0.089 uA
+   * - S21 at 2.44 GHz with en low
+     - ≤ -20 dB
+     - -27.26 dB
+     - -27.94 dB
+     - -28.07 dB
+     - -26.43 dB
+   * - S21 at 5.25 GHz with en low
+     - ≤ -20 dB
+     - -27.01 dB
+     - -27.32 dB
+     - -27.54 dB
+     - -26.39 dB
+
+In sleep R1 and R2 still join rfin to rfout through the coupling
+capacitors, which sets the isolation. The sleep current at 2 us after en
+falls is still falling slowly: with en held low through a 1 ms supply ramp
+it is lower (section Enable of the crossings record).
+
+.. figure:: datasheet_wake.png
+
+   Supply current and vbp against time from en crossing vdd/2 after 2.25 us
+   of sleep, at tt (code 3) and slow_cold (code 1), from the enable runs of
+   ``signoff run signoff/legwin.toml`` on the extracted core, written by
+   ``make datasheet``.
+
+The sleep current row binds at the four corners above. Outside CI,
+``make enable_records`` ran the enable on the extracted core at the
+conditions the corners leave out (crossings record, section Enable). At ff,
+1.32 V and 85 C with bcs passives and code 7, where leakage is highest and
+every bank bit is on, the sleep current is 2.50 uA, against the 10 uA that
+it is held to there, and the wake-up takes 223.3 ns. With en held low while
+the supply ramps from 0 V over 1 ms, and raised 1 us after the ramp, the
+sleep current is 0.062, 0.0014, 0.169 and 0.037 uA and the wake-up takes
+285.4, 373.0, 354.8 and 228.1 ns at tt, slow_cold, slow_hot and fast_cold
+(codes 3, 1, 1 and 6). WAKEGAIN
+
 Area and layout
 ---------------
 
-The drawn core measures 541.2 by 167.4 um, 90,592 um²
+The drawn core measures 549.1 by 167.4 um, 91,926 um²
 (``legwin_core.area_um2`` of ``signoff run signoff/legwin_core.toml``, which
-ends SIGNOFF PASS with zero DRC errors and an LVS match of 58 devices and 14
-ports). The inductors and pads are not included.
+ends SIGNOFF PASS with zero DRC errors and an LVS match of 65 devices and 15
+ports). The inductors and pads are not included. en enters on Metal2 at the
+right edge, beside the reference.
 
 .. figure:: legwin_core.png
 

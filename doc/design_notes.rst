@@ -585,6 +585,10 @@ capacitors, their damping rppd and the reference along the bottom. The
 inductor terminals in1, gate1, in2, gate2 and bank leave at the top edge on
 TopMetal1 and TopMetal2, 8 um wide. The vdd and vss buses are 10 um wide on
 Metal2 and Metal3.
+The enable inverter and the four clamps sit at the right end of the
+reference. en enters on Metal2 at the core's right edge, and en_b runs on
+Metal3 from the reference up to the bank's pull-up switch, which has an
+NWell and an ntap of its own. The core measures 549.1 by 167.4 um.
 
 .. figure:: legwin_core.png
 
@@ -615,6 +619,79 @@ GDS in ``make test`` (``make rules``), as a check of the project's own beside
 the kit's DRC deck. It flags any part of an N+ area farther than 20 um from a
 tie, where the kit's deck flags an N+ area only when no part of it is near a
 tie.
+
+Enable
+------
+
+The enable adds seven devices to the core, each with its size reason beside
+it in the schematic. In spice/reference.spice an inverter (NMOS 1/0.13 um,
+PMOS 2/0.13 um) makes en_b from en, and it drives only the clamp gates, ms2
+and the bank's pull-up switch. Four clamps hold the reference in sleep:
+nbias and start to vss through NMOS of 1/0.5 um (gate en_b), pbias to vdd
+through a PMOS of 1/0.5 um and vbp to vdd through a PMOS of 2/0.13 um
+(gate en). The long clamps keep their leakage off nbias and pbias while the
+amplifier runs; the vbp clamp is short because it lifts vbp's 2.4 pF within
+a few nanoseconds. ms2's gate moved from vss to en_b, because tied to vss it
+conducts in every mode (design review E1). In spice/trim_bank.spice a PMOS
+of 4/0.13 um (gate en_b) feeds the three bank pull-ups from vdd. An on bank
+switch draws about 24 uA through its 50 kohm pull-up at any en, so without
+this switch the sleep current would be set by the trim code. The switch
+drops 29.6 to 41.5 mV at code 7 over the four corners (schematic, ``.op``
+with en high, not kept as a bench), which lowers the reverse bias of an off
+switch's drain by that much.
+
+.. list-table:: Enable rows on the schematic and on the extracted core
+   :header-rows: 1
+
+   * - corner
+     - wake-up, schematic / extracted
+     - short wake-up, schematic / extracted
+     - sleep current, schematic / extracted
+     - isolation 2.44 / 5.25 GHz, schematic
+     - isolation 2.44 / 5.25 GHz, extracted
+   * - tt, code 3
+     - 269.4 / 276.7 ns
+     - 246.2 / 258.3 ns
+     - 0.130 / 0.131 uA
+     - -24.75 / -22.70 dB
+     - -27.26 / -27.01 dB
+   * - slow_cold, code 1
+     - 348.6 / 359.8 ns
+     - 316.2 / 327.1 ns
+     - 0.059 / 0.059 uA
+     - -25.29 / -22.95 dB
+     - -27.94 / -27.32 dB
+   * - slow_hot, code 1
+     - 333.9 / 346.8 ns
+     - 298.3 / 313.9 ns
+     - 0.250 / 0.251 uA
+     - -25.43 / -23.18 dB
+     - -28.07 / -27.54 dB
+   * - fast_cold, code 6
+     - 217.0 / 218.9 ns
+     - 202.0 / 209.5 ns
+     - 0.089 / 0.089 uA
+     - -24.01 / -22.12 dB
+     - -26.43 / -26.39 dB
+
+The extracted figures are from ``signoff run signoff/legwin.toml``, the
+schematic figures from ``signoff sim`` of the enable and isolation benches
+on a copy of the configuration without its layout key. At every corner the
+supply current is the last signal to settle on wake-up. The wake-up runs at
+0.2 to 0.36 of its 1000 ns limit, the sleep current at most 0.25 of its
+1 uA limit (slow_hot), and the isolation keeps 6.4 dB of margin at its
+worst (fast_cold, 5.25 GHz). The extracted core isolates 2.5 to 4.6 dB
+better than the schematic; the cause was not separated. Because the margin
+is above 2 dB, the shunt switch from in2 to vss that the plan holds in
+reserve (design review E3) is not added. The sleep current 2 us after en
+falls is still falling: after a 1 ms supply ramp with en held low it is
+about half as large at tt and a fortieth at slow_cold (crossings record,
+section Enable).
+
+The enable fault ties the bank pull-ups to vdd, as the core was before the
+switch, in the schematic and the layout script (build = "make gds"). With
+the process code every corner has a bit on, and the sleep current rises to
+19.7 to 59.2 uA, so the sleep current row catches it at every corner.
 
 CI time
 -------
@@ -796,7 +873,7 @@ Model bench
    and 9,986 before. The AC grid and the model's own runs are unchanged. Each model
    figure moved by 0.15 dB or less, all of them upwards, against the 0.2 dB
    allowed. The fitted compression of each band at tt, code 3, moved by
-   0.05 dB as an intercept (|k| of 74.9 to 74.0 and 105.4 to 104.1 /V² at
+   0.05 dB as an intercept (\|k\| of 74.9 to 74.0 and 105.4 to 104.1 /V² at
    2.44 and 5.25 GHz), and each fitted a3 by less than 0.2 dB as 10 log10
    of its ratio (the before figures are rounded to 0.1 /V² at corners other
    than tt).
@@ -851,6 +928,13 @@ Model bench
    * three steps with the old timing: IIP3 up 0.055 dB, at less saving.
    * three steps, windows of 1.2, 1.2 and 2 ns: IIP3 up 0.14 dB and the
      gate2 a3 moved 0.23 dB.
+
+Enable benches
+   The enable bench took 29.6 s and the isolation bench 8.4 s of CPU time in
+   one ``signoff sim`` at tt, code 3, on the extracted core, with one other
+   simulation on the machine. CI runs both at the four corners and the
+   enable bench again at the four corners of the enable fault, so the two
+   add about 5 CPU-minutes to CI.
 
 Whole CI
    After the cuts ``.ci/run`` on a clean clone with an empty HOME took 566 s
@@ -1062,3 +1146,49 @@ Single tones at 32 samples a period
    imaginary part of that band's compression from +23 to -1.7 /V², a phase
    error of the coarser grid. The bench keeps 64 samples a period and saves
    its time with fewer and shorter windows (section CI time).
+
+Fault builds side by side
+   ``signoff run signoff/legwin.toml`` builds each fault's copy with
+   ``make gds``, and the copies build at once. The kit's PCell library
+   writes each preprocessed module to the temporary folder and deletes it
+   after loading, so two KLayout runs sharing /tmp delete each other's
+   files: a build then stops with "SG13_dev has no PCell cmim" after a
+   FileNotFoundError for via_stack_code, and the faults check fails by
+   chance. Each KLayout run of the Makefile (``make gds`` and ``make png``)
+   now sets TMPDIR to a folder of its own inside the build folder. Six clean
+   clones built ``make gds`` at once, each round with a fresh empty HOME and
+   no TMPDIR: with the Makefile before the change 14 of 156 builds failed in
+   26 rounds (0 of 24 in the first four rounds, 11 of 96 in sixteen, 3 of 36
+   in six), every failure with that message; with the change 96 of 96 built
+   in sixteen rounds.
+
+Lumped inductor named as a kit device
+   spice/inductor.spice named its subcircuit inductor, a device name of the
+   kit, so ``signoff run signoff/legwin_core.toml`` counted the four lumped
+   inductors as kit devices missing from the layout ("decks with kit devices
+   that are in no layout: sparam (4)"). The subcircuit is now
+   lumped_inductor, and the note is gone from the run.
+
+Tap strap short of its Metal1
+   The first drawn pull-up switch in the trim bank had a 4 um ntap whose
+   Metal1 starts 0.17 um inside its Activ, so the vdd strap drawn to the
+   Activ edge stopped 0.12 um short of the Metal1. DRC reported one M1.b
+   error and LVS a floating well. The strap now runs into the tap's Metal1.
+
+Pull-up switch drop
+   The pull-up switch's comment first gave a drop of about 20 mV at code 7,
+   an estimate by hand. The schematic operating point at code 7 gave 29.6 to
+   41.5 mV over the four corners, and the comment now says about 40 mV.
+
+Sleep window against the rise of en
+   The first enable bench slept for 2.2 us, so the 200 ns sleep window from
+   2 us after en fell ended on the rising edge of en and took in the first
+   of the wake-up current. The long sleep is now 2.25 us, and the window
+   ends 50 ns before en rises.
+
+Wake-up gain past the time limit
+   The first ``make enable_records`` run stopped the gain through the
+   wake-up at tt (extracted core, code 3) at signoff's 30-minute limit, after
+   25.5 minutes of CPU time. The 500 ns run with a 5 ps step limit takes at
+   least 100,000 steps on the extracted core.
+   scripts/enable_records.py now gives that bench 90 minutes.

@@ -277,3 +277,94 @@ second time with short runs on copies of the first cut.
      - high
      - As R1. The first drawn stage was compared on exactly those figures.
      - Rows s11_high and k_factor at every corner on the extracted core.
+
+Review of the enable and sleep plan
+-----------------------------------
+
+The plan for the enable, the sleep clamps and the ESD diodes was reviewed
+against the specification and the landed circuit with short ngspice runs of
+the schematic on copies. The covering figures are from ``signoff run
+signoff/legwin.toml`` on the extracted core, with codes 3 (tt), 1
+(slow_cold, slow_hot) and 6 (fast_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ms2's gate was tied to vss, so the start-up pull-up conducts in
+       every mode. With the planned clamps the schematic slept at 0.64 uA
+       at tt and 1.10 uA at fast_cold, over the 1 uA row.
+     - high
+     - ms2's gate goes to en_b, so it is off in sleep, and a clamp holds
+       start at vss.
+     - The sleep current row at every corner: 0.131, 0.059, 0.251 and
+       0.089 uA at tt, slow_cold, slow_hot and fast_cold.
+   * - E2
+     - Once ms2 is gated, leaving the start clamp out leaves start near vss
+       and the sleep current low at every corner, so the first planned
+       enable fault escapes.
+     - medium
+     - The enable fault ties the bank pull-ups straight to vdd (the en
+       switch left out), in the schematic and the layout script, with
+       build = "make gds".
+     - The faults check of ``signoff run signoff/legwin.toml``: the fault
+       draws 19.7 to 59.2 uA in sleep and fails the sleep current row at
+       every corner.
+   * - E3
+     - In sleep R1 and R2 still join rfin to rfout through the coupling
+       capacitors, so the isolation is about -23 dB and not better, near
+       the -20 dB row.
+     - medium
+     - The plan figure is about -23 dB; a shunt switch from in2 to vss is
+       added if the extracted core leaves under 2 dB.
+     - The isolation rows at every corner: at worst -26.43 dB at 2.44 GHz
+       and -26.39 dB at 5.25 GHz (fast_cold), 6.4 dB of margin, so no shunt
+       was added. The schematic reads -24.01 and -22.12 dB there.
+   * - E4
+     - The ESD diode pair adds about 55 fF per RF pin, not 30 to 35 fF.
+     - low
+     - The plan takes 55 fF per pin and the trim table is swept again with
+       the diodes in.
+     - Open: the diodes are not yet drawn in the core, so no run covers
+       this row.
+
+Review of the drawn core
+------------------------
+
+Two faults of the drawn core were found while checking it, not by design
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - signoff builds the fault copies side by side, and the kit's PCell
+       library writes each preprocessed module to the shared temporary
+       folder and deletes it after loading, so a build could stop with
+       "SG13_dev has no PCell cmim" and the faults check fail by chance.
+     - high
+     - Each KLayout run of the Makefile sets TMPDIR to a folder inside its
+       own build folder.
+     - Six clean clones building ``make gds`` at once: 14 of 156 builds
+       failed in 26 rounds before the change and 96 of 96 built in sixteen
+       rounds after it (design notes, Failures and fixes); the faults check
+       of both configurations in CI.
+   * - R5
+     - The lumped inductor subcircuit was named inductor, a kit device
+       name, so the drawn core's run counted four kit devices that are in
+       no layout.
+     - low
+     - The subcircuit is named lumped_inductor.
+     - ``signoff run signoff/legwin_core.toml`` prints no such note.

@@ -7,7 +7,8 @@ L1-L2-C2 network at the output adds the 2.4 GHz band and a notch at 3.5 GHz,
 and C2 is a 3-bit MIM bank whose code is chosen per process. Both bands are
 amplified at once. The PMOS gate of each inverter is split off through a MIM
 capacitor and biased from a constant-gm reference, so the stages keep their
-gain at 1.08 V and -40 C.
+gain at 1.08 V and -40 C. With en low the amplifier sleeps on leakage, and
+it is back at its running operating point within 360 ns of en rising.
 
 ```
             CCin          L3                       CCmid          L4
@@ -39,23 +40,28 @@ with the trim code used there.
 | figure | limit | tt, code 3 | slow_cold, code 1 | slow_hot, code 1 | fast_cold, code 6 |
 |---|---|---|---|---|---|
 | S21 at 2.44 GHz | ≥ 10 dB | 18.75 dB | 15.48 dB | 16.23 dB | 20.24 dB |
-| S21 at 5.25 GHz | ≥ 10 dB | 17.97 dB | 13.76 dB | 15.31 dB | 19.72 dB |
-| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −23.24 dB | −13.55 dB | −14.93 dB | −24.39 dB |
-| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −15.32 dB | −21.29 dB | −24.91 dB | −10.90 dB |
+| S21 at 5.25 GHz | ≥ 10 dB | 17.97 dB | 13.76 dB | 15.32 dB | 19.72 dB |
+| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −23.22 dB | −13.55 dB | −14.93 dB | −24.39 dB |
+| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −15.33 dB | −21.29 dB | −24.94 dB | −10.91 dB |
 | NF at 2.44 GHz | ≤ 5 dB | 3.36 dB | 3.24 dB | 4.13 dB | 2.68 dB |
 | NF at 5.25 GHz | ≤ 5.5 dB | 2.93 dB | 2.69 dB | 3.48 dB | 2.41 dB |
-| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 12.89 dB | | | |
+| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 12.90 dB | | | |
 | K, 0.1 to 15 GHz, lowest | > 1 | 1.96 | 2.52 | 2.47 | 1.70 |
 | \|delta\|, 0.1 to 15 GHz, highest | < 1 | 0.845 | 0.812 | 0.813 | 0.864 |
-| two-tone transient, smaller band gain | ≥ 10 dB | 17.96 dB | 13.77 dB | 15.33 dB | 19.68 dB |
+| two-tone transient, smaller band gain | ≥ 10 dB | 17.97 dB | 13.77 dB | 15.33 dB | 19.68 dB |
 | power | ≤ 17 mW at tt | 13.60 mW | | | |
-| start-up settling, 100 ns ramp | ≤ 1000 ns | 164.3 ns | 220.2 ns | 228.2 ns | 102.9 ns |
-| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0005 mV, 0.0003% | 0.0004 mV, 0.0001% | 0.0004 mV, 0% | 0.0005 mV, 0.0002% |
-| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −9.13 dBm | −8.63 dBm | −10.61 dBm | −7.26 dBm |
+| start-up settling, 100 ns ramp | ≤ 1000 ns | 168.7 ns | 224.3 ns | 230.4 ns | 109.2 ns |
+| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0004 mV, 0.0003% | 0.0003 mV, 0% | 0.0004 mV, 0% | 0.0005 mV, 0.0004% |
+| wake-up after 2.25 us of sleep, to the running .op | ≤ 1000 ns | 276.7 ns | 359.8 ns | 346.8 ns | 218.9 ns |
+| wake-up after 50 ns of sleep | ≤ 1000 ns | 258.3 ns | 327.1 ns | 313.9 ns | 209.5 ns |
+| sleep current, 2 us after en falls | ≤ 1 uA | 0.131 uA | 0.059 uA | 0.251 uA | 0.089 uA |
+| S21 at 2.44 GHz with en low | ≤ −20 dB | −27.26 dB | −27.94 dB | −28.07 dB | −26.43 dB |
+| S21 at 5.25 GHz with en low | ≤ −20 dB | −27.01 dB | −27.32 dB | −27.54 dB | −26.39 dB |
+| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −9.14 dBm | −8.64 dBm | −10.61 dBm | −7.26 dBm |
 | IIP3 at 5.25 GHz, tones 20 MHz apart, model | ≥ −14 dBm | −11.19 dBm | −12.02 dBm | −11.05 dBm | −11.37 dBm |
 | model S21 against the transistors, largest difference in both bands | ≤ 1 dB | 0.017 dB | 0.021 dB | 0.021 dB | 0.022 dB |
-| P1dB at 2.44 GHz, model, no limit | | −18.42 dBm | −17.91 dBm | −19.75 dBm | −16.65 dBm |
-| P1dB at 5.25 GHz, model, no limit | | −20.24 dBm | −20.89 dBm | −20.08 dBm | −20.37 dBm |
+| P1dB at 2.44 GHz, model, no limit | | −18.43 dBm | −17.92 dBm | −19.76 dBm | −16.65 dBm |
+| P1dB at 5.25 GHz, model, no limit | | −20.24 dBm | −20.89 dBm | −20.09 dBm | −20.37 dBm |
 | band gain balance, stretch | ≤ 2 dB at tt | 0.79 dB, met | | | |
 
 ![S21 and S11 at each corner](doc/sparam.png)
@@ -63,33 +69,35 @@ with the trim code used there.
 The plot is made by `make plot` from the sparam runs of the same signoff run.
 The three start-up runs are a 100 ns ramp, a 1 ms ramp, and a release of the
 reference from its zero-current state at full supply. The 30 fixed-seed
-mismatch samples at tt, code 3, on the extracted core give S21 of 18.53 to
-19.04 dB at 2.44 GHz and 17.66 to 18.29 dB at 5.25 GHz, and S11 of −25.70 to
-−21.84 dB and −16.15 to −14.34 dB in the two bands. The notch and power rows
+mismatch samples at tt, code 3, on the extracted core give S21 of 18.62 to
+19.19 dB at 2.44 GHz and 17.69 to 18.50 dB at 5.25 GHz, and S11 of −24.72 to
+−21.78 dB and −16.31 to −14.21 dB in the two bands. The notch and power rows
 bind at tt only. Both stretch rows are met: NF at 2.44 GHz is 3.36 dB against
 4 dB, and the band gains are 0.79 dB apart against 2 dB. The IIP3, P1dB and
 S21 error rows come from the Verilog-A model (model/legwin.va), which the
 model bench fits at each corner to the extracted core through its ports and
-then simulates. The transistor two-tone of `make linearity`, on the same
-extracted core, lies 0.10 to 0.20 dB above the model's IIP3 in seven of the
-eight bands and corners and 0.03 dB below it at 5.25 GHz at slow_hot. The
-crossings of supply, temperature and process outside the four corners, and the
-linearity record, are in doc/crossings.rst. The datasheet, doc/datasheet.rst,
+then simulates. The transistor two-tone of `make linearity`, on the
+extracted core before the enable was added, lies 0.10 to 0.20 dB above the
+model's IIP3 in seven of the eight bands and corners and 0.03 dB below it at
+5.25 GHz at slow_hot. The crossings of supply, temperature and process
+outside the four corners and the linearity record, both made on the core
+before the enable, and the enable records of `make enable_records`, made on
+the present core, are in doc/crossings.rst. The datasheet, doc/datasheet.rst,
 gives every row at each corner, the curves, the trim codes, power over the
 supply and temperature range, and the changes from the original design.
 `signoff/pending`, which CI prints, lists the items not met yet, and it is
-empty. `signoff run signoff/legwin.toml` ends SIGNOFF PASS, with all three
-faults caught, and so does `signoff run --release` on both configurations.
+empty. `signoff run signoff/legwin.toml` ends SIGNOFF PASS, with all four
+faults caught, the enable fault among them.
 
 `signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the same core:
-zero DRC errors in the kit's deck, an LVS match of 58 devices and 14 ports,
-and S21 at 5.25 GHz of 17.97, 13.76, 15.31 and 19.72 dB at tt, slow_cold,
+zero DRC errors in the kit's deck, an LVS match of 65 devices and 15 ports,
+and S21 at 5.25 GHz of 17.97, 13.76, 15.32 and 19.72 dB at tt, slow_cold,
 slow_hot and fast_cold (codes 3, 1, 1 and 6) on the extracted core.
 
 | drawn core | value | run |
 |---|---|---|
-| legwin_core.area_um2 | 90,592 um² (541.2 by 167.4 um) | `signoff run signoff/legwin_core.toml` |
-| legwin_core.wiring_fF | 1,501 fF | `signoff run signoff/legwin_core.toml` |
+| legwin_core.area_um2 | 91,926 um² (549.1 by 167.4 um) | `signoff run signoff/legwin_core.toml` |
+| legwin_core.wiring_fF | 1,543 fF | `signoff run signoff/legwin_core.toml` |
 
 ![The drawn core](doc/legwin_core.png)
 
@@ -102,6 +110,7 @@ The layout picture is written by `make png`.
 | rfin | RF input | DC blocked by CCin | 50 ohm source, 100 fF pad |
 | rfout | RF output | 0 V DC through L1 | 50 ohm load, 100 fF pad |
 | trim[2:0] | static digital | vss or vdd | C2 bank code, binary, trim[2] is the MSB |
+| en | digital | vss or vdd, 1.2 V CMOS | high runs the amplifier, low puts it to sleep; no pull resistor |
 | vdd | supply | 1.08 to 1.32 V | 1.2 V nominal, at most 1 nH and 0.5 ohm from the supply source |
 | vss | ground | 0 V | substrate |
 
@@ -131,6 +140,7 @@ and then keeps it over the whole supply and temperature range.
     make png      # doc/legwin_core.png from the drawn core
     make cases    # rewrites the ngspice layout cases of the reducer tests
     make linearity  # transistor two-tones and compression outside CI, written to doc/crossings.rst
+    make enable_records  # sleep current at code 7, en held low over a 1 ms ramp, gain through a wake-up, outside CI
     make views    # Touchstone files of the extracted core, build/legwin_CORNER.s2p
     make datasheet  # the datasheet's row tables and curves from the last signoff run
 
@@ -158,7 +168,7 @@ items stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 |---|---|
 | spice/ | the core and its blocks, one subcircuit a file, inductors, trim table |
 | layout/ | KLayout scripts of the drawn core, one a block, and the script that assembles them |
-| benches/ | ngspice decks for sparam, noise, function, the three start-up runs, the two-tone and single-tone runs; block benches in benches/blocks/, the model bench's decks in benches/model/ |
+| benches/ | ngspice decks for sparam, noise, function, the three start-up runs, enable, isolation, the two-tone and single-tone runs; block benches in benches/blocks/, the model bench's decks in benches/model/, the enable records' decks in benches/records/ |
 | model/ | the Verilog-A model, legwin.va, and its fitting bench |
 | reducers/ | Python reducers from ngspice output to figures |
 | tests/ | reducer tests, their inputs in tests/cases/, planted faults in tests/faults/ |
