@@ -3,12 +3,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise function startup startup_slow startup_held enable isolation model
 TYPICAL := build/signoff/legwin.sim.typical
 
-.PHONY: all typical test pytest gds rules signoff trim finger crossings linearity enable_records plot png views datasheet cases clean
+.PHONY: all typical test pytest gds pex lef rules signoff trim finger crossings linearity enable_records plot png views datasheet cases clean
 
 all: typical
 
 # typical benches side by side, then the table that signoff writes for the run
-typical: build gds
+typical: build pex
 	signoff sim signoff/legwin.toml $(BENCHES) --corner tt --samples 0 --out $(TYPICAL) > build/typical.log 2>&1 \
 	  || { tail -n 20 build/typical.log; exit 1; }
 	@codes=$$(grep -h '^trim_code = ' $(TYPICAL)/spec/*/tt/run.log $(TYPICAL)/spec/model/tt/command.log | sort -u); \
@@ -16,7 +16,7 @@ typical: build gds
 	  echo; echo "Extracted core at tt, $$codes, signoff sim of $(BENCHES)"; echo; \
 	  cat $(TYPICAL)/spec/table.md
 
-test: pytest gds rules signoff
+test: pytest pex lef rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -27,6 +27,15 @@ pytest:
 gds:
 	mkdir -p build/gds build/tmp/gds
 	TMPDIR=$(abspath build/tmp/gds) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/legwin_core.py -rd output=build/gds/legwin_core.gds
+
+# the extracted netlist that the sign-off simulates, build/pex/legwin_core.spice: Magic cannot
+# extract the kit's ESD diodes, so it extracts the core with them cut to metal and they are put back
+pex: gds
+	$(PYTHON) scripts/extract_esd.py build/gds/legwin_core.gds spice/legwin_core.spice legwin_core build/pex/legwin_core.spice
+
+# the core's LEF abstract, build/lef/legwin_core.lef, from the drawn core
+lef: gds
+	$(PYTHON) scripts/lef.py build/gds/legwin_core.gds legwin_core build/lef/legwin_core.lef
 
 # own LU.b and wide-line spacing measures on the drawn core
 rules:
@@ -39,7 +48,7 @@ signoff:
 	done; exit $$status
 
 # rewrites spice/trim.spice from a sweep of the eight codes at each corner
-trim:
+trim: pex
 	$(PYTHON) scripts/make_trim.py $(TRIM_FLAGS)
 
 # finger-by-finger form of the schematic in build/finger
@@ -47,18 +56,18 @@ finger:
 	$(PYTHON) scripts/finger_form.py build/finger
 
 # crossings outside CI, recorded in doc/crossings.rst
-crossings: build
+crossings: build pex
 	$(PYTHON) scripts/crossings.py
 
 # transistor two-tones and compression outside CI, recorded in doc/crossings.rst,
 # then the cpu time of one transistor and one model two-tone
-linearity: build
+linearity: build pex
 	$(PYTHON) scripts/linearity.py $(LINEARITY_FLAGS)
 	$(PYTHON) scripts/twotone_cpu.py
 
 # sleep current at ff, 1.32 V, 85 C with code 7, en held low over a 1 ms supply ramp, and the gain
 # through a wake-up, outside CI, recorded in doc/crossings.rst
-enable_records: build
+enable_records: build pex
 	$(PYTHON) scripts/enable_records.py
 
 # doc/sparam.png from the sparam runs of the last signoff run
@@ -71,7 +80,7 @@ png: gds
 	TMPDIR=$(abspath build/tmp/png) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/legwin_core.gds -rd png=doc/legwin_core.png
 
 # touchstone views of the extracted core at each corner, build/legwin_CORNER.s2p
-views: build
+views: build pex
 	$(PYTHON) scripts/views.py
 
 # datasheet rows and curves from the last signoff run

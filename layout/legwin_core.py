@@ -22,8 +22,10 @@ GAP = 14.0
 SPINE = 10.0
 BUS = 10.0
 RF = 8.0
-
-
+# a pin's two ESD diodes stand side by side, 4 um between rings, their pad strips overlapping;
+# rfin's pair takes 24 um between the vdd spine and ccin
+ESD_PITCH = 4.0
+ESD_COLUMN = 24.0
 
 
 def box(x1, y1, x2, y2):
@@ -84,6 +86,25 @@ class Cap:
                                           for name in ("Metal5", "MIM", "TopMetal1"))
 
 
+class Diode:
+    """One of the kit's ESD diodes: its ring's left edge at x, its pad strip's centre at height MIDDLE.
+
+    Mirrored left to right, its pad strip faces right and its rail strip (vdd or vss) left."""
+
+    def __init__(self, core, model, x, middle, mirror=False):
+        layout = core.layout()
+        cell = kit.pcell(layout, "esd", model=model)
+        ring = cell.dbbox_per_layer(kit.layer(layout, "Metal1"))
+        # the kit marks both Metal2 strips on Metal2 pin (10/2); the pad strip reaches out past the ring
+        pad, rail = sorted((shape.dbbox() for shape in cell.shapes(layout.layer(10, 2)).each()),
+                           key=lambda strip: strip.left)
+        turn = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0)
+        shift = pya.DVector(kit.snap(x - ring.transformed(turn).left), kit.snap(middle - pad.center().y))
+        trans = pya.DTrans(shift) * turn
+        core.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        self.pad, self.rail, self.ring = (area.transformed(trans) for area in (pad, rail, ring))
+
+
 def gaps(pin, block):
     return {"left": pin.left - block.left, "right": block.right - pin.right,
             "bottom": pin.bottom - block.bottom, "top": block.top - pin.top}
@@ -131,7 +152,7 @@ def draw(layout):
     signal_y = vss_high + 2.0
 
     # signal row, left to right
-    ccin = Cap(core, coupling, SPINE + 6.0, signal_y)
+    ccin = Cap(core, coupling, SPINE + 6.0 + ESD_COLUMN, signal_y)
     first = Block(core, stage1)
     first.place(ccin.plate.right + GAP, signal_y, mirror=not first.upright())
     ccmid = Cap(core, coupling, first.box.right + GAP, signal_y)
@@ -147,7 +168,7 @@ def draw(layout):
 
     # supply buses and the vdd spine on the left edge
     stack(core, "Metal2", "Metal3", box(0.0, BUS, SPINE, vdd_bus.bottom))
-    stack(core, "Metal2", "Metal3", box(0.0, 0.0, bank.pin("vdd").right + 2.0, BUS))
+    stack(core, "Metal2", "Metal3", box(0.0, 0.0, right, BUS))
     stack(core, "Metal2", "Metal3", vdd_bus)
     vss_bus = box(SPINE + 4.0, vss_low, right, vss_high)
     stack(core, "Metal1", "Metal2", vss_bus)
@@ -161,10 +182,24 @@ def draw(layout):
         metal, pin = block.pins["vss"]
         escape(core, metal, pin, block.box, vss_bus.top - 1.0)
 
-    # rfin to the left edge
+    # rfin to the left edge, its diode pair between the spine and ccin
     middle = ccin.plate.center().y
     fill(core, ["Metal5"], box(0.0, middle - RF / 2, ccin.plate.left + 2.0, middle + RF / 2))
     labels["rfin"] = ("Metal5", pya.DPoint(1.0, middle))
+    # the vdd diode's rail strip, mirrored to the left, laps 1 um onto the spine
+    to_vdd = Diode(core, "diodevdd_2kv", SPINE + 0.22, middle, mirror=True)
+    to_vss = Diode(core, "diodevss_2kv", to_vdd.ring.right + ESD_PITCH, middle)
+    if to_vss.rail.right + 3.0 > ccin.plate.left:
+        raise ValueError(f"rfin's diodes reach {to_vss.rail.right} um, too near ccin at {ccin.plate.left} um")
+    pads = box(to_vdd.pad.left, middle - RF / 2, to_vss.pad.right, middle + RF / 2)
+    fill(core, ["Metal2"], box(pads.left, to_vss.pad.bottom, pads.right, to_vss.pad.top))
+    stack(core, "Metal2", "Metal5", pads)
+    fill(core, ["Metal2"], box(SPINE - 1.0, to_vdd.rail.bottom, to_vdd.rail.right, to_vdd.rail.top))
+    # rings: the vdd diode's (vss) down to the vss bus on Metal1, the vss diode's (vdd) up to the vdd bus
+    fill(core, ["Metal1"], box(SPINE + 4.0, vss_bus.top - 1.0, to_vdd.ring.right, to_vdd.ring.bottom + 1.0))
+    fill(core, ["Metal2"], box(to_vss.rail.left, vss_bus.top - 1.0, to_vss.rail.right, to_vss.rail.bottom + 1.0))
+    fill(core, ["Metal1"], box(to_vss.ring.left, to_vss.ring.top - 1.0, to_vss.ring.right, vdd_bus.bottom + 1.0))
+    stack(core, "Metal1", "Metal2", box(to_vss.ring.left, vdd_bus.bottom + 1.0, to_vss.ring.right, vdd_bus.top - 1.0))
 
     # in1: coupling top plate to stage 1, riser to the top edge
     pin = first.pin("in")
@@ -209,6 +244,23 @@ def draw(layout):
     strap = box(ccout.plate.right - 2.0, signal_y, right, signal_y + RF)
     fill(core, ["Metal5"], strap)
     labels["rfout"] = ("Metal5", pya.DPoint(right - 1.0, strap.center().y))
+    # rfout's diode pair below the vss bus at the right edge, rings about 2.5 um under the bus
+    low = vss_bus.bottom - 21.0
+    to_vdd = Diode(core, "diodevdd_2kv", right - ESD_COLUMN - 4.0, low, mirror=True)
+    to_vss = Diode(core, "diodevss_2kv", to_vdd.ring.right + ESD_PITCH, low)
+    if to_vss.rail.right > right - 1.0 or to_vss.ring.top > vss_bus.bottom - 2.0:
+        raise ValueError(f"rfout's diodes at {to_vss.ring} leave the corner under the vss bus")
+    pads = box(to_vdd.pad.left, low - RF / 2, to_vss.pad.right, low + RF / 2)
+    fill(core, ["Metal2"], box(pads.left, to_vss.pad.bottom, pads.right, to_vss.pad.top))
+    stack(core, "Metal2", "Metal5", pads)
+    fill(core, ["Metal5"], box(pads.left, pads.bottom, pads.right, strap.bottom + 1.0))
+    # rails and rings: vss up to the vss bus, vdd down to the bottom bus, across the en line
+    fill(core, ["Metal1"], box(to_vdd.ring.left, to_vdd.ring.top - 1.0, to_vdd.ring.right, vss_bus.bottom + 1.0))
+    fill(core, ["Metal2"], box(to_vss.rail.left, to_vss.rail.top - 1.0, to_vss.rail.right, vss_bus.bottom + 1.0))
+    stack(core, "Metal2", "Metal3", box(to_vdd.rail.left, to_vdd.rail.bottom, to_vdd.rail.right, to_vdd.rail.bottom + 4.0))
+    fill(core, ["Metal3"], box(to_vdd.rail.left, BUS - 1.0, to_vdd.rail.right, to_vdd.rail.bottom + 1.0))
+    fill(core, ["Metal1"], box(to_vss.ring.left, 1.0, to_vss.ring.right, to_vss.ring.bottom + 1.0))
+    stack(core, "Metal1", "Metal2", box(to_vss.ring.left, 1.0, to_vss.ring.right, BUS - 1.0))
 
     # bank and trim pins
     metal, pin = bank.pins["bank"]

@@ -87,7 +87,7 @@ def write_form(work):
     # the copy simulates this schematic, not the drawn core
     config = work / "signoff" / "legwin.toml"
     config.write_text("".join(line for line in config.read_text().splitlines(keepends=True)
-                              if not line.startswith(("layout =", "parasitics ="))))
+                              if not line.startswith(("layout =", "parasitics =", "extracted =", "# Magic cannot"))))
 
 
 def main(argv):

@@ -17,7 +17,8 @@ def copy_project(work):
             shutil.copytree(ROOT / folder, work / folder,
                             ignore=shutil.ignore_patterns("__pycache__"))
 
-    # the drawn core, which the configuration's layout key names
-    if (ROOT / "build" / "gds").is_dir():
-        shutil.copytree(ROOT / "build" / "gds", work / "build" / "gds")
+    # the drawn core and its extracted netlist, which the configuration's layout and extracted keys name
+    for built in ("gds", "pex"):
+        if (ROOT / "build" / built).is_dir():
+            shutil.copytree(ROOT / "build" / built, work / "build" / built)
     return work

@@ -1,4 +1,4 @@
-* legwin core: both stages, bias reference, coupling and the c2 trim bank
+* legwin core: both stages, bias reference, coupling, the c2 trim bank and the rf pins' esd diodes
 .include stage1.spice
 .include stage2.spice
 .include reference.spice
@@ -13,6 +13,12 @@ xccmid out1 in2 cap_cmim w=63u l=63u
 xstage2 in2 gate2 out2 vbp vdd vss stage2
 * 6 pF: 5 ohm at 5.25 GHz in series with the 50 ohm port
 xccout out2 rfout cap_cmim w=63u l=63u
+* the kit's 2 kV HBM pair on each RF pin, at the port: pin to vss and pin to vdd,
+* about 33 fF and 22 fF at 0 V DC on the pin (the supply clamp is the pad ring's)
+xesdin_vss vdd rfin vss diodevss_2kv
+xesdin_vdd vdd rfin vss diodevdd_2kv
+xesdout_vss vdd rfout vss diodevss_2kv
+xesdout_vdd vdd rfout vss diodevdd_2kv
 * nbias and pbias are core nets, so that benches reach them by one name on the schematic and the extracted core
 xreference vbp nbias pbias en en_b vdd vss reference
 xbank bank trim2 trim1 trim0 en_b vdd vss trim_bank
