@@ -31,8 +31,9 @@ constant-gm reference with a start-up circuit.
 
 The drawn core ``legwin_core`` contains both inverter stages, R1 and R2, the
 coupling, bias and decoupling capacitors, the reference with its enable
-inverter and sleep clamps, and the C2 bank with its switches. The inductors
-L1 to L4 and the pads are placed outside it. The amplifier ``legwin`` is the
+inverter and sleep clamps, the C2 bank with its switches, and the kit's ESD
+diode pair on each RF pin. The inductors L1 to L4 and the pads are placed
+outside it. The amplifier ``legwin`` is the
 core with the four inductors.
 
 Ports
@@ -48,9 +49,11 @@ Ports
    * - rfin
      - RF input
      - 50 ohm source through its pad. DC is blocked inside by CCin (6 pF).
+       An ESD diode goes to vdd and one to vss (section ESD protection).
    * - rfout
      - RF output
-     - 50 ohm load through its pad. It sits at 0 V DC through L1.
+     - 50 ohm load through its pad. It sits at 0 V DC through L1, and has the
+       same ESD diodes as rfin.
    * - trim2, trim1, trim0
      - static input
      - C2 bank code, binary, trim2 is the MSB. Each pin must be driven to vdd
@@ -461,6 +464,53 @@ sleep current is 0.062, 0.0014, 0.169 and 0.037 uA and the wake-up takes
 285.4, 373.0, 354.8 and 228.1 ns at tt, slow_cold, slow_hot and fast_cold
 (codes 3, 1, 1 and 6). WAKEGAIN
 
+ESD protection
+--------------
+
+Each RF pin carries the kit's 2 kV HBM diode pair, drawn in the core beside
+its port with the kit's PCell: diodevss_2kv from the pin to vss and
+diodevdd_2kv from the pin to vdd. 2 kV HBM is the kit's rating of the pair.
+The core holds no supply clamp, so the pad ring must provide it. In the kit's
+I/O library, sg13g2_IOPadVdd on vdd holds an RC-triggered clamp
+(sg13g2_Clamp_N43N43D4R) from vdd to the ring's iovss, and sg13g2_IOPadVss on
+vss holds the diodes that tie vss to iovss and iovdd. A discharge into an RF
+pin then passes through one of its diodes to vdd or vss and on through these
+cells.
+
+No ESD event is simulated. The kit's diode models are level-1 junction models
+with the junction capacitance and forward conduction, and they hold no
+snapback, self-heating or high-current behaviour of an HBM pulse. Every
+figure of this datasheet is simulated with the diodes in place.
+
+.. list-table:: Capacitance that the ESD pair adds to each RF pin
+   :header-rows: 1
+
+   * - part
+     - rfin (fF)
+     - rfout (fF)
+     - source
+   * - diodevss_2kv junction at 0 V
+     - 33.0
+     - 33.0
+     - cj0 times 35 um² in the kit's model
+   * - diodevdd_2kv junction, reverse-biased by 1.2 V
+     - 21.7
+     - 21.7
+     - the same model, cj0, vj and m
+   * - the diodes' own metal and its connection
+     - 32.8
+     - 34.1
+     - extracted layout, rfin and rfout to vdd and vss, against the core
+       without the diodes
+   * - total
+     - 87.5
+     - 88.8
+     -
+
+This is in addition to the 100 fF pad estimate and the core's own
+capacitance at each pin. The junction part falls as the pin's DC level rises
+towards vdd, and the pins sit at 0 V DC in every mode.
+
 Area and layout
 ---------------
 
@@ -477,10 +527,53 @@ right edge, beside the reference.
    from rfin to rfout, with the trim bank at the top right and the decoupling
    and the reference along the bottom.
 
+Views
+-----
+
+A chip team receives the views below. The generated ones are built from the
+committed sources and are not committed.
+
+.. list-table:: Views of Legwin
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - view
+     - file
+     - how it is made
+   * - layout of the core
+     - build/gds/legwin_core.gds
+     - ``make gds``, from the KLayout script layout/legwin_core.py and the
+       kit's PCells
+   * - LEF abstract of the core
+     - build/lef/legwin_core.lef
+     - ``make lef`` (scripts/lef.py) from the GDS: CLASS BLOCK with the
+       core's size, each port a PIN on the metal under its label, OBS over
+       the rest of the metal on every layer
+   * - SPICE netlist
+     - spice/legwin_core.spice and spice/legwin.spice with their includes
+     - committed, the schematic of the core and of the amplifier with its
+       lumped inductors
+   * - extracted netlist of the core
+     - build/pex/legwin_core.spice
+     - ``make pex`` (scripts/extract_esd.py). Magic extracts the core with
+       the ESD diodes cut down to their metal, and the diodes are put back
+       from the schematic, because Magic cannot extract the kit's ESD
+       devices.
+   * - Verilog-A model
+     - model/legwin.va with a card for each corner
+     - the model bench of ``signoff run signoff/legwin.toml`` fits the card
+       to the extracted core at each corner and trim code and leaves it as
+       build/signoff/legwin/spec/model/CORNER/legwin_fit.spice
+   * - S-parameters
+     - build/legwin_CORNER.s2p
+     - ``make views``, Touchstone files of the extracted core (section
+       Results at each corner)
+
 What is not modelled
 --------------------
 
-Bond wires and ESD protection are not modelled and are not part of the core.
+Bond wires are not modelled, and no ESD event is simulated (section ESD
+protection).
 Every inductor is a lumped ideal inductor with a series resistor that gives
 Q = 10 at its resonance, placed outside the core, so no inductor layout,
 coupling or substrate loss is simulated. The pad capacitance of 100 fF is an

@@ -35,6 +35,7 @@ HOT = "fast_hot_low"
 MODEL_FIGURES = ["iip3_2g44_dbm", "iip3_5g25_dbm", "p1db_2g44_dbm", "p1db_5g25_dbm", "s21_error_db", "trim_code"]
 MODEL_MARGIN_DB = 1.0
 DRAIN_LIMIT_V = -0.3
+DIODES = {"in_vss": "rfin to vss", "in_vdd": "rfin to vdd", "out_vss": "rfout to vss", "out_vdd": "rfout to vdd"}
 
 # bounds wide enough that a row only records its figure
 BOUNDS = {"dBm": (-100, 100), "dB": (-100, 100), "dBc": (-200, 100), "mV": (-5000, 5000), "": (0, 7)}
@@ -151,6 +152,19 @@ def steps_of(band):
             for index, (level, out) in enumerate(zip(tone_dbm, v_out))]
 
 
+def diodes_of(band):
+    """Per step at fast_hot_low: largest conduction current (A) and forward voltage (V) of each ESD diode."""
+    folder = run_folder(f"singletone_{band}", HOT)
+    _, tone_dbm, (v_out, _) = phasors(folder / "singletone.dat", folder / "steps.dat", ["v_out", "v_source"])
+    table = read_table(folder / "diodes.dat", "tone_dbm")
+    if list(table.scale) != list(tone_dbm):
+        raise LinearityError(f"{folder}: diodes.dat and steps.dat list other levels")
+    return [{"tone_dbm": float(level), "output_dbm": round(dbm(abs(out)), 3),
+             "current_a": {name: float(table.real(f"{name}_a")[index]) for name in DIODES},
+             "forward_v": {name: round(float(table.real(f"{name}_v")[index]), 4) for name in DIODES}}
+            for index, (level, out) in enumerate(zip(tone_dbm, v_out))]
+
+
 def collect():
     try:
         record = json.loads(RECORD.read_text())
@@ -173,11 +187,16 @@ def collect():
         stamp = (SIGNOFF_RUN / "report.json").stat().st_mtime
         record["signoff_model_date"] = datetime.date.fromtimestamp(stamp).isoformat()
     record["steps"] = {}
+    record["diodes"] = {}
     for band in BANDS:
         try:
             record["steps"][band] = steps_of(band)
         except (ReducerError, LinearityError) as error:
             record["steps"][band] = str(error)
+        try:
+            record["diodes"][band] = diodes_of(band)
+        except (ReducerError, LinearityError) as error:
+            record["diodes"][band] = str(error)
     RECORD.write_text(json.dumps(record, indent=1) + "\n")
     return record
 
@@ -278,6 +297,38 @@ def drain_table(record, band, code, run):
     return text + "\n" + paragraph(sentence)
 
 
+def diode_table(record, run):
+    lines, unread, largest = [], [], None
+    for band, label in BANDS.items():
+        steps = record["diodes"][band]
+        if isinstance(steps, str):
+            unread.append(f"At {label} the diode currents could not be read: {steps}")
+            continue
+        p1db = value(record, f"singletone_{band}", f"p1db_{band}_dbm", HOT)
+        at = [step for step in steps if p1db is not None and step["tone_dbm"] >= p1db]
+        if not at:
+            unread.append(f"At {label} no step reaches the input P1dB, so no step is shown.")
+            continue
+        step = at[0]
+        lines.append([label, f"{step['tone_dbm']:g}", shown(step["output_dbm"])]
+                     + [f"{1e6 * step['current_a'][name]:.3g}" for name in DIODES]
+                     + [f"{max(step['forward_v'].values()):.3f}"])
+        for each in steps:
+            for name in DIODES:
+                if largest is None or each["current_a"][name] > largest[0]:
+                    largest = (each["current_a"][name], name, label, each["tone_dbm"])
+    header = (["band", "available (dBm)", "output (dBm)"] + [f"{path} (uA)" for path in DIODES.values()]
+              + ["largest forward voltage (V)"])
+    text = list_table(f"ESD diode conduction at the first step past the input P1dB, {HOT}, {run}, trim code "
+                      f"{shown(value(record, 'singletone_2g44', 'trim_code', HOT), 0)}", header, lines) if lines else ""
+    if largest is not None:
+        current, name, label, level = largest
+        text += "\n" + paragraph(
+            f"Over every step of both bands the largest conduction current is {1e6 * current:.3g} uA, in the "
+            f"{DIODES[name]} diode at {label} and {level:g} dBm available.")
+    return text + "".join("\n" + paragraph(sentence) for sentence in unread)
+
+
 def section(record):
     run_date = record["run"]["date"]
     run = f"make linearity, extracted core, {run_date}"
@@ -319,6 +370,10 @@ def section(record):
             "switch, whose gate stays at vss, conducts as much as its 50 kohm pull-up supplies at ff and 85 C, so the "
             "drain no longer follows the bank."))
         text += [drain_table(record, band, int(code), run) for band in BANDS]
+    text.append(paragraph(
+        "The same runs record each ESD diode's largest conduction current and forward voltage in every window. The "
+        "conduction current is the diode's current less the charging current of its junction capacitance."))
+    text.append(diode_table(record, run))
     text.append(END)
     return "\n".join(text) + "\n"
 
@@ -351,11 +406,14 @@ def main(argv):
             write_doc(record)
             missing = [name for name, status in record["rows"].items() if status != "pass"]
             unread = [band for band, steps in record["steps"].items() if isinstance(steps, str)]
+            unread += [band for band, steps in record["diodes"].items() if isinstance(steps, str) and band not in unread]
             print(f"linearity: wrote {DOC.relative_to(ROOT)} and {RECORD.relative_to(ROOT)}")
             for name in missing:
                 print(f"linearity: {name} has no figure at some corner")
             for band in unread:
-                print(f"linearity: singletone_{band}: {record['steps'][band]}")
+                for found in (record["steps"][band], record["diodes"][band]):
+                    if isinstance(found, str):
+                        print(f"linearity: singletone_{band}: {found}")
             if missing or unread:
                 return 1
     except (LinearityError, CrossingsError, ReducerError) as error:

@@ -41,6 +41,12 @@ cpad2 rfout 0 100f
 .save v(xlna.xcore.xbank.drain0) v(xlna.xcore.xbank.drain1) v(xlna.xcore.xbank.drain2)
 .save v(xlna.xcore.xbank_drain0) v(xlna.xcore.xbank_drain1) v(xlna.xcore.xbank_drain2)
 
+* esd diode currents and voltages
+.save @d.xlna.xcore.xesdin_vss.diodevss_2kv[id] @d.xlna.xcore.xesdin_vss.diodevss_2kv[capcur] @d.xlna.xcore.xesdin_vss.diodevss_2kv[vd]
+.save @d.xlna.xcore.xesdin_vdd.diodevdd_2kv[id] @d.xlna.xcore.xesdin_vdd.diodevdd_2kv[capcur] @d.xlna.xcore.xesdin_vdd.diodevdd_2kv[vd]
+.save @d.xlna.xcore.xesdout_vss.diodevss_2kv[id] @d.xlna.xcore.xesdout_vss.diodevss_2kv[capcur] @d.xlna.xcore.xesdout_vss.diodevss_2kv[vd]
+.save @d.xlna.xcore.xesdout_vdd.diodevdd_2kv[id] @d.xlna.xcore.xesdout_vdd.diodevdd_2kv[capcur] @d.xlna.xcore.xesdout_vdd.diodevdd_2kv[vd]
+
 .csparam tone_hz={frequency}
 .csparam period={period}
 .csparam samples={samples}
@@ -92,7 +98,16 @@ else
   let drain1 = v(xlna.xcore.xbank.drain1)
   let drain2 = v(xlna.xcore.xbank.drain2)
 end
-linearize v(rfout) v(source) drain0 drain1 drain2
+* id counts the junction's charging current too, so conduction is id less capcur
+let in_vss_a = @d.xlna.xcore.xesdin_vss.diodevss_2kv[id] - @d.xlna.xcore.xesdin_vss.diodevss_2kv[capcur]
+let in_vss_v = @d.xlna.xcore.xesdin_vss.diodevss_2kv[vd]
+let in_vdd_a = @d.xlna.xcore.xesdin_vdd.diodevdd_2kv[id] - @d.xlna.xcore.xesdin_vdd.diodevdd_2kv[capcur]
+let in_vdd_v = @d.xlna.xcore.xesdin_vdd.diodevdd_2kv[vd]
+let out_vss_a = @d.xlna.xcore.xesdout_vss.diodevss_2kv[id] - @d.xlna.xcore.xesdout_vss.diodevss_2kv[capcur]
+let out_vss_v = @d.xlna.xcore.xesdout_vss.diodevss_2kv[vd]
+let out_vdd_a = @d.xlna.xcore.xesdout_vdd.diodevdd_2kv[id] - @d.xlna.xcore.xesdout_vdd.diodevdd_2kv[capcur]
+let out_vdd_v = @d.xlna.xcore.xesdout_vdd.diodevdd_2kv[vd]
+linearize v(rfout) v(source) drain0 drain1 drain2 in_vss_a in_vss_v in_vdd_a in_vdd_v out_vss_a out_vss_v out_vdd_a out_vdd_v
 let v_out = v(rfout)
 let v_source = v(source)
 wrdata singletone.dat v_out v_source
@@ -119,6 +134,26 @@ while k < levels
   end
   let k = k + 1
 end
+
+* largest conduction current and forward voltage of each esd diode in each window
+echo "tone_dbm in_vss_a in_vdd_a out_vss_a out_vdd_a in_vss_v in_vdd_v out_vss_v out_vdd_v" > diodes.dat
+let k = 0
+while k < levels
+  let first = (lead_periods + ramp_periods + settle_periods + k*step_periods)*samples
+  let last = first + window_periods*samples - 1
+  let level = first_dbm + level_db*k
+  let peak_in_vss_a = vecmax(in_vss_a[first, last])
+  let peak_in_vdd_a = vecmax(in_vdd_a[first, last])
+  let peak_out_vss_a = vecmax(out_vss_a[first, last])
+  let peak_out_vdd_a = vecmax(out_vdd_a[first, last])
+  let peak_in_vss_v = vecmax(in_vss_v[first, last])
+  let peak_in_vdd_v = vecmax(in_vdd_v[first, last])
+  let peak_out_vss_v = vecmax(out_vss_v[first, last])
+  let peak_out_vdd_v = vecmax(out_vdd_v[first, last])
+  echo "$&level $&peak_in_vss_a $&peak_in_vdd_a $&peak_out_vss_a $&peak_out_vdd_a $&peak_in_vss_v $&peak_in_vdd_v $&peak_out_vss_v $&peak_out_vdd_v" >> diodes.dat
+  let k = k + 1
+end
+
 if lowest < 1e2
   let off_drain_min_mv = 1e3*lowest
   echo "off_drain_min_mv = $&off_drain_min_mv"
