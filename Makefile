@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise function startup startup_slow startup_held enable isolation model
 TYPICAL := build/signoff/legwin.sim.typical
 
-.PHONY: all typical test pytest gds pex lef rules signoff trim finger crossings linearity enable_records plot png views datasheet cases clean
+.PHONY: all typical test pytest gds pex lef rules signoff trim finger crossings linearity enable_records assembly plot png views datasheet cases clean
 
 all: typical
 
@@ -69,6 +69,11 @@ linearity: build pex
 # through a wake-up, outside CI, recorded in doc/crossings.rst
 enable_records: build pex
 	$(PYTHON) scripts/enable_records.py
+
+# s11 and s21 at the locked corners with bond wires to the pads, outside CI, recorded in doc/crossings.rst
+assembly: build pex
+	$(PYTHON) scripts/assembly.py > build/assembly.log 2>&1 || { tail -n 20 build/assembly.log; exit 1; }
+	@tail -n 1 build/assembly.log
 
 # doc/sparam.png from the sparam runs of the last signoff run
 plot:
