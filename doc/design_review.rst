@@ -331,8 +331,12 @@ signoff/legwin.toml`` on the extracted core, with codes 3 (tt), 1
      - low
      - The plan takes 55 fF per pin and the trim table is swept again with
        the diodes in.
-     - Open: the diodes are not yet drawn in the core, so no run covers
-       this row.
+     - ``signoff run signoff/legwin.toml`` with the diodes drawn (extracted
+       core, codes 3, 1, 1 and 5) meets every row at every corner and in the
+       30 mismatch samples, and ``make trim`` swept the eight codes again
+       with them (ff moved from code 6 to 5). The pair is 54.7 fF per pin
+       from the model, and its own metal adds 32.8 fF on rfin and 34.1 fF on
+       rfout in the extraction.
 
 Review of the drawn core
 ------------------------
