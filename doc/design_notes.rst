@@ -693,6 +693,117 @@ switch, in the schematic and the layout script (build = "make gds"). With
 the process code every corner has a bit on, and the sleep current rises to
 19.7 to 59.2 uA, so the sleep current row catches it at every corner.
 
+ESD protection
+--------------
+
+The kit's diode pair sits on each RF pin, diodevss_2kv to vss and
+diodevdd_2kv to vdd, drawn with the kit's PCell beside the port. The rfin
+pair takes a 24 um column between the stage 1 spine and CCin, and the rfout
+pair sits under the vss bus at the right edge. The core grew from 549.1 to
+573.1 um in width, and from 91,926 to 95,944 um² (``signoff run
+signoff/legwin_core.toml``, which matched 69 devices and 15 ports in the
+kit's KLayout deck). Per pin the pair adds 54.7 fF of junction from the
+model (33.0 fF for the vss diode at 0 V, 21.7 fF for the vdd diode reverse
+biased by 1.2 V) and its own metal 32.8 fF on rfin and 34.1 fF on rfout, the
+difference in the extraction against the core without the diodes.
+
+``make trim`` swept the eight codes again with the diodes in (extracted
+core, every corner). tt keeps code 3 and ss code 1, and ff moves from code
+6 to code 5. The smallest margins over the rows the code is chosen on are
+2.96, 3.07 and 2.47 dB, all on the notch. The table below compares the
+thinnest rows of ``signoff run signoff/legwin.toml`` before the diodes
+(codes 3, 1, 1 and 6) with the run with them (codes 3, 1, 1 and 5). Every
+row holds at every corner and in the 30 mismatch samples. S11 in the
+5.2 GHz band at fast_cold gains 1.5 dB, mostly from the new ff code.
+
+.. list-table:: Rows that moved most with the ESD diodes, extracted core
+   :header-rows: 1
+
+   * - row
+     - tt, without / with
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - S11, 2.40 to 2.48 GHz (dB)
+     - -23.22 / -19.89
+     - -13.55 / -12.91
+     - -14.93 / -13.83
+     - -24.39 / -22.59
+   * - S11, 5.15 to 5.35 GHz (dB)
+     - -15.33 / -17.97
+     - -21.29 / -16.70
+     - -24.94 / -20.17
+     - -10.91 / -12.40
+   * - NF at 2.44 GHz (dB)
+     - 3.36 / 3.43
+     - 3.24 / 3.31
+     - 4.13 / 4.21
+     - 2.68 / 2.74
+   * - NF at 5.25 GHz (dB)
+     - 2.93 / 3.06
+     - 2.69 / 2.82
+     - 3.48 / 3.65
+     - 2.41 / 2.51
+   * - IIP3 at 2.44 GHz, model (dBm)
+     - -9.14 / -9.07
+     - -8.64 / -8.61
+     - -10.61 / -10.57
+     - -7.26 / -7.18
+   * - IIP3 at 5.25 GHz, model (dBm)
+     - -11.19 / -11.26
+     - -12.02 / -12.00
+     - -11.05 / -11.15
+     - -11.37 / -11.46
+
+Noise figure retune
+~~~~~~~~~~~~~~~~~~~
+
+With the diodes in, NF at 2.44 GHz at slow_hot is 4.21 dB, 0.79 dB under
+its 5 dB limit, and every other NF keeps more than 1 dB. One retune was
+tried for 1 dB of margin there without giving up IIP3 margin, and none was
+kept. A ``.noise`` with each device's contribution on the finger-by-finger
+form at slow_hot, code 1, 2.44 GHz (NF 4.07 dB, 0.14 dB under the extracted
+core) put 24.5% of the output noise in M2's channel, 23.4% in R1, 22.7% in
+M1's channel, 16.1% in L3's series resistance and 8.7% in stage 2. The
+diodes add 0.01% of their own and cost NF through their capacitance at
+rfin. Three candidates were run on the form at every corner, with the
+model bench at slow_hot and slow_cold for IIP3.
+
+.. list-table:: NF retune candidates, finger-by-finger form with the diodes
+   :header-rows: 1
+
+   * - candidate
+     - NF 2.44 GHz, slow_hot, code 1
+     - IIP3 2.44 GHz, slow_hot, change
+     - power at tt
+   * - none
+     - 4.07 dB
+     - -11.41 dBm
+     - 13.60 mW
+   * - R1 from 2.2 to 2.6 um long
+     - 3.87 dB
+     - -0.44 dB
+     - 13.60 mW
+   * - a fourth M2 device of 9 fingers of 5 um
+     - 3.83 dB
+     - -0.47 dB
+     - 15.38 mW
+   * - the same with CCin 75 um square
+     - 3.78 dB
+     - -0.44 dB
+     - 15.38 mW
+
+Each change that lowers the noise enough raises stage 1's gain or current
+and costs about 2 dB of IIP3 margin at 2.44 GHz at slow_hot for each dB of
+NF, because stage 1 itself compresses more at 1.08 V. With the form's
+offset to the extracted core the best reaches about 3.92 dB, 0.08 dB past
+the 1 dB margin, for 0.45 dB of the 1.43 dB IIP3 margin at 2.44 GHz, 1.8 mW
+and most of the S11 margin in the 5.2 GHz band at fast_cold on the form
+(-7.16 against -9.36 dB). CCin alone costs no IIP3 but gains only 0.04 dB.
+The design keeps 0.79 dB of NF margin and its IIP3 margin. The runs were
+``signoff sim`` of the noise, sparam and model benches on copies of the form
+with each change.
+
 CI time
 -------
 
@@ -1192,3 +1303,14 @@ Wake-up gain past the time limit
    25.5 minutes of CPU time. The 500 ns run with a 5 ps step limit takes at
    least 100,000 steps on the extracted core.
    scripts/enable_records.py now gives that bench 90 minutes.
+
+Magic and the kit's ESD diodes
+   The first ``signoff run signoff/legwin_core.toml`` with the diodes drawn
+   failed the pex check and every row, with "Magic can't extract the
+   diodevdd_2kv, diodevss_2kv of legwin_core". LVS passed in the kit's
+   KLayout deck. ``make pex`` now writes the netlist that both
+   configurations name as extracted: scripts/extract_esd.py cuts each diode
+   cell of a copy of the GDS down to its metal, has ``signoff extract`` run
+   Magic on it against the schematic without the diodes, and puts the four
+   diode lines back. The fault builds of signoff/legwin.toml run
+   ``make pex``, so each faulted copy is extracted again.
