@@ -514,18 +514,20 @@ towards vdd, and the pins sit at 0 V DC in every mode.
 Area and layout
 ---------------
 
-The drawn core measures 549.1 by 167.4 um, 91,926 um²
+The drawn core measures 573.1 by 167.4 um, 95,944 um²
 (``legwin_core.area_um2`` of ``signoff run signoff/legwin_core.toml``, which
-ends SIGNOFF PASS with zero DRC errors and an LVS match of 65 devices and 15
-ports). The inductors and pads are not included. en enters on Metal2 at the
-right edge, beside the reference.
+ends SIGNOFF PASS with zero DRC errors, an LVS match of 69 devices and 15
+ports and the LEF abstract judged against the layout). The inductors and
+pads are not included. en enters on Metal2 at the right edge, beside the
+reference.
 
 .. figure:: legwin_core.png
 
    The drawn core, written by ``make png`` from the GDS that ``make gds``
    builds (drawn layout, no trim code applies). The signal runs left to right
    from rfin to rfout, with the trim bank at the top right and the decoupling
-   and the reference along the bottom.
+   and the reference along the bottom. The rfin diode pair stands at the left
+   edge and the rfout pair at the lower right.
 
 Views
 -----
