@@ -459,7 +459,9 @@ it is held to there, and the wake-up takes 223.3 ns. With en held low while
 the supply ramps from 0 V over 1 ms, and raised 1 us after the ramp, the
 sleep current is 0.062, 0.0014, 0.169 and 0.037 uA and the wake-up takes
 285.4, 373.0, 354.8 and 228.1 ns at tt, slow_cold, slow_hot and fast_cold
-(codes 3, 1, 1 and 6). WAKEGAIN
+(codes 3, 1, 1 and 6). With a tone of -40 dBm at 5.25 GHz applied through
+the wake-up at tt (code 3), the gain is within 1 dB of its final 17.98 dB
+203.9 ns after en crosses vdd/2, before the wake-up figure of 276.7 ns.
 
 Area and layout
 ---------------

@@ -1191,4 +1191,5 @@ Wake-up gain past the time limit
    wake-up at tt (extracted core, code 3) at signoff's 30-minute limit, after
    25.5 minutes of CPU time. The 500 ns run with a 5 ps step limit takes at
    least 100,000 steps on the extracted core.
-   scripts/enable_records.py now gives that bench 90 minutes.
+   scripts/enable_records.py now gives that bench 90 minutes, and the next
+   run finished it in 40.8 minutes.

@@ -8,7 +8,9 @@ and C2 is a 3-bit MIM bank whose code is chosen per process. Both bands are
 amplified at once. The PMOS gate of each inverter is split off through a MIM
 capacitor and biased from a constant-gm reference, so the stages keep their
 gain at 1.08 V and -40 C. With en low the amplifier sleeps on leakage, and
-it is back at its running operating point within 360 ns of en rising.
+it is back at its running operating point within 360 ns of en rising. At
+tt, code 3, its gain is within 1 dB of its final value 204 ns after en
+rises (extracted core, `make enable_records`).
 
 ```
             CCin          L3                       CCmid          L4
@@ -129,7 +131,7 @@ and then keeps it over the whole supply and temperature range.
 
 ## Building and testing
 
-    make          # the seven benches at tt side by side, then signoff's table of them
+    make          # the nine benches at tt side by side, then signoff's table of them
     make test     # reducer and rule tests, the drawn core, its rule measures, then signoff run on every configuration
     make gds      # build/gds/legwin_core.gds from the layout scripts
     make rules    # own LU.b and wide-line spacing measures on the drawn core
@@ -144,7 +146,7 @@ and then keeps it over the whole supply and temperature range.
     make views    # Touchstone files of the extracted core, build/legwin_CORNER.s2p
     make datasheet  # the datasheet's row tables and curves from the last signoff run
 
-`make` builds the GDS, runs the seven benches on the extracted core at tt in
+`make` builds the GDS, runs the nine benches on the extracted core at tt in
 one `signoff sim` call and prints the table that signoff writes for it, with
 the trim code. On a clean clone it took 125 s of wall time and 398 s of CPU
 time on 8 cores.
