@@ -151,7 +151,7 @@ the section Enable is taken with en high.
      - 1.32 V
      - -40 C
      - bcs
-     - 6
+     - 5
 
 Band trim
 ---------
@@ -182,8 +182,8 @@ prints as ``trim_code``.
      - 1
      - 0 0 1
    * - ff
-     - 6
-     - 1 1 0
+     - 5
+     - 1 0 1
 
 ``make trim`` (scripts/make_trim.py) writes that table. It runs the sparam
 testbench on the extracted core with each of the eight codes at every
@@ -306,21 +306,21 @@ Curves
 
 The curves are drawn by ``make datasheet`` (scripts/plot_datasheet.py) from
 the sparam and noise runs of the same ``signoff run signoff/legwin.toml``, on
-the extracted core with codes 3 (tt), 1 (slow_cold, slow_hot) and 6
+the extracted core with codes 3 (tt), 1 (slow_cold, slow_hot) and 5
 (fast_cold).
 
 .. figure:: datasheet_sparam.png
 
    S21, S11, S22 and S12 from 0.1 to 15 GHz at each corner, from the sparam
    runs of ``signoff run signoff/legwin.toml`` on the extracted core, codes 3,
-   1, 1 and 6. The shaded strips are 2.40 to 2.48 and 5.15 to 5.35 GHz, and
+   1, 1 and 5. The shaded strips are 2.40 to 2.48 and 5.15 to 5.35 GHz, and
    the black bars mark the S21 and S11 limits in them.
 
 .. figure:: datasheet_nf.png
 
    Noise figure from .noise, referred to 290 K, over 2.40 to 5.35 GHz at each
    corner, from the noise runs of ``signoff run signoff/legwin.toml`` on the
-   extracted core, codes 3, 1, 1 and 6. The markers are the limits of 5 dB at
+   extracted core, codes 3, 1, 1 and 5. The markers are the limits of 5 dB at
    2.44 GHz and 5.5 dB at 5.25 GHz.
 
 .. figure:: datasheet_model.png
@@ -328,8 +328,8 @@ the extracted core with codes 3 (tt), 1 (slow_cold, slow_hot) and 6
    \|S21\| of the Verilog-A model against the transistors from 1 to 7 GHz at
    each corner, and their difference, from the model bench of ``signoff run
    signoff/legwin.toml``. The model is fitted at each corner to the extracted
-   core, codes 3, 1, 1 and 6. The largest difference over both bands is
-   0.022 dB.
+   core, codes 3, 1, 1 and 5. The largest difference over both bands is
+   0.024 dB.
 
 Power
 -----
@@ -391,7 +391,7 @@ be raised or lowered at any time; it needs no sequence with the supply or
 with trim[2:0], which may stay driven in sleep.
 
 The rows below are from ``signoff run signoff/legwin.toml`` on the extracted
-core, with the codes of the process (tt 3, ss 1, ff 6). The enable bench
+core, with the codes of the process (tt 3, ss 1, ff 5). The enable bench
 lowers en at 10 ns, raises it after 2.25 us of sleep, lowers it again 1.5 us
 later for 50 ns and raises it once more. The wake-up is timed from en
 crossing vdd/2 until in1, out1, in2, out2, vbp, pgate1 and pgate2 stay
@@ -409,37 +409,37 @@ S-parameter bench with en held low.
      - tt, code 3
      - slow_cold, code 1
      - slow_hot, code 1
-     - fast_cold, code 6
+     - fast_cold, code 5
    * - wake-up after 2.25 us of sleep
      - ≤ 1000 ns
      - 276.7 ns
-     - 359.8 ns
-     - 346.8 ns
-     - 218.9 ns
+     - 359.6 ns
+     - 346.7 ns
+     - 222.2 ns
    * - wake-up after 50 ns of sleep
      - ≤ 1000 ns
-     - 258.3 ns
-     - 327.1 ns
-     - 313.9 ns
-     - 209.5 ns
+     - 258.4 ns
+     - 326.9 ns
+     - 314.8 ns
+     - 207.6 ns
    * - sleep current
      - ≤ 1 uA
      - 0.131 uA
      - 0.059 uA
      - 0.251 uA
-     - 0.089 uA
+     - 0.085 uA
    * - S21 at 2.44 GHz with en low
      - ≤ -20 dB
-     - -27.26 dB
-     - -27.94 dB
-     - -28.07 dB
-     - -26.43 dB
+     - -27.41 dB
+     - -28.09 dB
+     - -28.23 dB
+     - -26.58 dB
    * - S21 at 5.25 GHz with en low
      - ≤ -20 dB
-     - -27.01 dB
-     - -27.32 dB
-     - -27.54 dB
-     - -26.39 dB
+     - -27.12 dB
+     - -27.44 dB
+     - -27.67 dB
+     - -26.60 dB
 
 In sleep R1 and R2 still join rfin to rfout through the coupling
 capacitors, which sets the isolation. The sleep current at 2 us after en
@@ -640,7 +640,7 @@ review.
      - fixed 1.4 pF, with a varactor suggested for calibration against
        process (section 2.4)
      - 3-bit MIM bank with sg13_lv switches, about 0.72 pF at code 4, one
-       code per process (tt 3, ss 1, ff 6)
+       code per process (tt 3, ss 1, ff 5)
      - The ±10% MIM corner and the transistor parasitics move both the band
        and the notch. A die is trimmed once at test and then runs over the
        whole supply and temperature range, so the code is chosen per process

@@ -39,67 +39,70 @@ Q = 10, 50 ohm ports behind 100 fF pads and a supply fed through 1 nH and
 configuration) on the core that `make gds` draws. Each column heads its corner
 with the trim code used there.
 
-| figure | limit | tt, code 3 | slow_cold, code 1 | slow_hot, code 1 | fast_cold, code 6 |
+| figure | limit | tt, code 3 | slow_cold, code 1 | slow_hot, code 1 | fast_cold, code 5 |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | ≥ 10 dB | 18.75 dB | 15.48 dB | 16.23 dB | 20.24 dB |
-| S21 at 5.25 GHz | ≥ 10 dB | 17.97 dB | 13.76 dB | 15.32 dB | 19.72 dB |
-| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −23.22 dB | −13.55 dB | −14.93 dB | −24.39 dB |
-| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −15.33 dB | −21.29 dB | −24.94 dB | −10.91 dB |
-| NF at 2.44 GHz | ≤ 5 dB | 3.36 dB | 3.24 dB | 4.13 dB | 2.68 dB |
-| NF at 5.25 GHz | ≤ 5.5 dB | 2.93 dB | 2.69 dB | 3.48 dB | 2.41 dB |
-| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 12.90 dB | | | |
-| K, 0.1 to 15 GHz, lowest | > 1 | 1.96 | 2.52 | 2.47 | 1.70 |
+| S21 at 2.44 GHz | ≥ 10 dB | 18.68 dB | 15.43 dB | 16.17 dB | 20.19 dB |
+| S21 at 5.25 GHz | ≥ 10 dB | 18.25 dB | 13.98 dB | 15.55 dB | 19.96 dB |
+| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −19.89 dB | −12.91 dB | −13.83 dB | −22.59 dB |
+| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −17.97 dB | −16.70 dB | −20.17 dB | −12.40 dB |
+| NF at 2.44 GHz | ≤ 5 dB | 3.43 dB | 3.31 dB | 4.21 dB | 2.74 dB |
+| NF at 5.25 GHz | ≤ 5.5 dB | 3.06 dB | 2.82 dB | 3.65 dB | 2.51 dB |
+| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 12.96 dB | | | |
+| K, 0.1 to 15 GHz, lowest | > 1 | 1.98 | 2.53 | 2.48 | 1.71 |
 | \|delta\|, 0.1 to 15 GHz, highest | < 1 | 0.845 | 0.812 | 0.813 | 0.864 |
-| two-tone transient, smaller band gain | ≥ 10 dB | 17.97 dB | 13.77 dB | 15.33 dB | 19.68 dB |
+| two-tone transient, smaller band gain | ≥ 10 dB | 18.25 dB | 14.00 dB | 15.57 dB | 19.93 dB |
 | power | ≤ 17 mW at tt | 13.60 mW | | | |
-| start-up settling, 100 ns ramp | ≤ 1000 ns | 168.7 ns | 224.3 ns | 230.4 ns | 109.2 ns |
-| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0004 mV, 0.0003% | 0.0003 mV, 0% | 0.0004 mV, 0% | 0.0005 mV, 0.0004% |
-| wake-up after 2.25 us of sleep, to the running .op | ≤ 1000 ns | 276.7 ns | 359.8 ns | 346.8 ns | 218.9 ns |
-| wake-up after 50 ns of sleep | ≤ 1000 ns | 258.3 ns | 327.1 ns | 313.9 ns | 209.5 ns |
-| sleep current, 2 us after en falls | ≤ 1 uA | 0.131 uA | 0.059 uA | 0.251 uA | 0.089 uA |
-| S21 at 2.44 GHz with en low | ≤ −20 dB | −27.26 dB | −27.94 dB | −28.07 dB | −26.43 dB |
-| S21 at 5.25 GHz with en low | ≤ −20 dB | −27.01 dB | −27.32 dB | −27.54 dB | −26.39 dB |
-| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −9.14 dBm | −8.64 dBm | −10.61 dBm | −7.26 dBm |
-| IIP3 at 5.25 GHz, tones 20 MHz apart, model | ≥ −14 dBm | −11.19 dBm | −12.02 dBm | −11.05 dBm | −11.37 dBm |
-| model S21 against the transistors, largest difference in both bands | ≤ 1 dB | 0.017 dB | 0.021 dB | 0.021 dB | 0.022 dB |
-| P1dB at 2.44 GHz, model, no limit | | −18.43 dBm | −17.92 dBm | −19.76 dBm | −16.65 dBm |
-| P1dB at 5.25 GHz, model, no limit | | −20.24 dBm | −20.89 dBm | −20.09 dBm | −20.37 dBm |
-| band gain balance, stretch | ≤ 2 dB at tt | 0.79 dB, met | | | |
+| start-up settling, 100 ns ramp | ≤ 1000 ns | 167.0 ns | 223.2 ns | 230.4 ns | 105.1 ns |
+| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0004 mV, 0.0003% | 0.0003 mV, 0% | 0.0004 mV, 0% | 0.0005 mV, 0.0003% |
+| wake-up after 2.25 us of sleep, to the running .op | ≤ 1000 ns | 276.7 ns | 359.6 ns | 346.7 ns | 222.2 ns |
+| wake-up after 50 ns of sleep | ≤ 1000 ns | 258.4 ns | 326.9 ns | 314.8 ns | 207.6 ns |
+| sleep current, 2 us after en falls | ≤ 1 uA | 0.131 uA | 0.059 uA | 0.251 uA | 0.085 uA |
+| S21 at 2.44 GHz with en low | ≤ −20 dB | −27.41 dB | −28.09 dB | −28.23 dB | −26.58 dB |
+| S21 at 5.25 GHz with en low | ≤ −20 dB | −27.12 dB | −27.44 dB | −27.67 dB | −26.60 dB |
+| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −9.07 dBm | −8.61 dBm | −10.57 dBm | −7.18 dBm |
+| IIP3 at 5.25 GHz, tones 20 MHz apart, model | ≥ −14 dBm | −11.26 dBm | −12.00 dBm | −11.15 dBm | −11.46 dBm |
+| model S21 against the transistors, largest difference in both bands | ≤ 1 dB | 0.017 dB | 0.024 dB | 0.024 dB | 0.020 dB |
+| P1dB at 2.44 GHz, model, no limit | | −18.36 dBm | −17.90 dBm | −19.72 dBm | −16.57 dBm |
+| P1dB at 5.25 GHz, model, no limit | | −20.30 dBm | −20.87 dBm | −20.18 dBm | −20.44 dBm |
+| band gain balance, stretch | ≤ 2 dB at tt | 0.43 dB, met | | | |
 
 ![S21 and S11 at each corner](doc/sparam.png)
 
 The plot is made by `make plot` from the sparam runs of the same signoff run.
 The three start-up runs are a 100 ns ramp, a 1 ms ramp, and a release of the
 reference from its zero-current state at full supply. The 30 fixed-seed
-mismatch samples at tt, code 3, on the extracted core give S21 of 18.62 to
-19.19 dB at 2.44 GHz and 17.69 to 18.50 dB at 5.25 GHz, and S11 of −24.72 to
-−21.78 dB and −16.31 to −14.21 dB in the two bands. The notch and power rows
-bind at tt only. Both stretch rows are met: NF at 2.44 GHz is 3.36 dB against
-4 dB, and the band gains are 0.79 dB apart against 2 dB. The IIP3, P1dB and
+mismatch samples at tt, code 3, on the extracted core give S21 of 18.34 to
+18.93 dB at 2.44 GHz and 17.79 to 18.55 dB at 5.25 GHz, and S11 of −20.56 to
+−19.12 dB and −19.14 to −17.15 dB in the two bands. The notch and power rows
+bind at tt only. Both stretch rows are met: NF at 2.44 GHz is 3.43 dB against
+4 dB, and the band gains are 0.43 dB apart against 2 dB. The IIP3, P1dB and
 S21 error rows come from the Verilog-A model (model/legwin.va), which the
 model bench fits at each corner to the extracted core through its ports and
-then simulates. The transistor two-tone of `make linearity`, on the
-extracted core before the enable was added, lies 0.10 to 0.20 dB above the
-model's IIP3 in seven of the eight bands and corners and 0.03 dB below it at
-5.25 GHz at slow_hot. The crossings of supply, temperature and process
-outside the four corners and the linearity record, both made on the core
-before the enable, and the enable records of `make enable_records`, made on
-the present core, are in doc/crossings.rst. The datasheet, doc/datasheet.rst,
-gives every row at each corner, the curves, the trim codes, power over the
-supply and temperature range, and the changes from the original design.
+then simulates. LINEARITY_SENTENCE The records outside CI are in
+doc/crossings.rst: the crossings of supply, temperature and process outside
+the four corners (made on the core before the enable), the enable records of
+`make enable_records` ENABLE_CORE, the transistor linearity of
+`make linearity` and the bond wire assemblies of `make assembly`. Every row
+holds at every corner with a bond wire of 0.5 nH or 1 nH in series with each
+RF pad (with 1 nH, S11 in the 5.2 GHz band at fast_cold is −7.12 dB), and a
+1.8 pF series capacitor on the board at the input widens that to −8.72 dB.
+The datasheet, doc/datasheet.rst, gives every row at each corner, the
+curves, the trim codes, power over the supply and temperature range, the
+ESD protection, the views and the changes from the original design.
 `signoff/pending`, which CI prints, lists the items not met yet, and it is
 empty. `signoff run signoff/legwin.toml` ends SIGNOFF PASS, with all four
-faults caught, the enable fault among them.
+faults caught.
 
 `signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the same core:
-zero DRC errors in the kit's deck, an LVS match of 65 devices and 15 ports,
-and S21 at 5.25 GHz of 17.97, 13.76, 15.32 and 19.72 dB at tt, slow_cold,
-slow_hot and fast_cold (codes 3, 1, 1 and 6) on the extracted core.
+zero DRC errors in the kit's deck, an LVS match of 69 devices and 15 ports,
+the LEF abstract judged against the layout, and S21 at 5.25 GHz of 18.25,
+13.98, 15.55 and 19.96 dB at tt, slow_cold, slow_hot and fast_cold (codes 3,
+1, 1 and 5) on the extracted core.
 
 | drawn core | value | run |
 |---|---|---|
-| legwin_core.area_um2 | 91,926 um² (549.1 by 167.4 um) | `signoff run signoff/legwin_core.toml` |
-| legwin_core.wiring_fF | 1,543 fF | `signoff run signoff/legwin_core.toml` |
+| legwin_core.area_um2 | 95,944 um² (573.1 by 167.4 um) | `signoff run signoff/legwin_core.toml` |
+| legwin_core.wiring_fF | 1,758 fF, with the ESD diodes' own metal | `signoff run signoff/legwin_core.toml` |
 
 ![The drawn core](doc/legwin_core.png)
 
@@ -109,15 +112,18 @@ The layout picture is written by `make png`.
 
 | port | type | level | notes |
 |---|---|---|---|
-| rfin | RF input | DC blocked by CCin | 50 ohm source, 100 fF pad |
-| rfout | RF output | 0 V DC through L1 | 50 ohm load, 100 fF pad |
+| rfin | RF input | DC blocked by CCin | 50 ohm source, 100 fF pad, ESD diodes to vdd and vss (87.5 fF) |
+| rfout | RF output | 0 V DC through L1 | 50 ohm load, 100 fF pad, ESD diodes to vdd and vss (88.8 fF) |
 | trim[2:0] | static digital | vss or vdd | C2 bank code, binary, trim[2] is the MSB |
 | en | digital | vss or vdd, 1.2 V CMOS | high runs the amplifier, low puts it to sleep; no pull resistor |
 | vdd | supply | 1.08 to 1.32 V | 1.2 V nominal, at most 1 nH and 0.5 ohm from the supply source |
 | vss | ground | 0 V | substrate |
 
 The core `legwin_core` adds the inductor terminals in1 and gate1 (L3), in2 and
-gate2 (L4), and bank (L2). L1 to L4 stay outside the core. The trim codes are
+gate2 (L4), and bank (L2). L1 to L4 stay outside the core. Each RF pin
+carries the kit's diodevss_2kv and diodevdd_2kv, rated 2 kV HBM by the kit,
+and the pad ring must hold the supply clamp (the kit's sg13g2_IOPadVdd and
+sg13g2_IOPadVss). No ESD event is simulated. The trim codes are
 a table in `spice/trim.spice`, one code per process, written by `make trim`
 from a sweep of the eight codes over every corner of each process on the
 extracted core. A die is trimmed once at test with the code of its process
@@ -127,13 +133,15 @@ and then keeps it over the whole supply and temperature range.
 |---|---|---|
 | tt | tt (1.2 V, 27 C) | 3 |
 | ss, passives wcs | slow_cold (1.08 V, −40 C), slow_hot (1.08 V, 85 C) | 1 |
-| ff, passives bcs | fast_cold (1.32 V, −40 C) | 6 |
+| ff, passives bcs | fast_cold (1.32 V, −40 C) | 5 |
 
 ## Building and testing
 
     make          # the nine benches at tt side by side, then signoff's table of them
-    make test     # reducer and rule tests, the drawn core, its rule measures, then signoff run on every configuration
+    make test     # reducer and rule tests, the drawn core, its extraction, LEF and rule measures, then signoff run on every configuration
     make gds      # build/gds/legwin_core.gds from the layout scripts
+    make pex      # build/pex/legwin_core.spice, the extracted core with its ESD diodes, which the sign-off simulates
+    make lef      # build/lef/legwin_core.lef, the core's LEF abstract
     make rules    # own LU.b and wide-line spacing measures on the drawn core
     make trim     # sweeps the eight codes over each process, rewrites spice/trim.spice
     make finger   # the finger-by-finger form of the schematic in build/finger
@@ -143,10 +151,11 @@ and then keeps it over the whole supply and temperature range.
     make cases    # rewrites the ngspice layout cases of the reducer tests
     make linearity  # transistor two-tones and compression outside CI, written to doc/crossings.rst
     make enable_records  # sleep current at code 7, en held low over a 1 ms ramp, gain through a wake-up, outside CI
+    make assembly  # S11 and S21 with bond wires at the RF pads, outside CI, written to doc/crossings.rst
     make views    # Touchstone files of the extracted core, build/legwin_CORNER.s2p
     make datasheet  # the datasheet's row tables and curves from the last signoff run
 
-`make` builds the GDS, runs the nine benches on the extracted core at tt in
+`make` builds the GDS and the extracted netlist, runs the nine benches on the extracted core at tt in
 one `signoff sim` call and prints the table that signoff writes for it, with
 the trim code. On a clean clone it took 125 s of wall time and 398 s of CPU
 time on 8 cores.
