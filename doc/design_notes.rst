@@ -945,9 +945,22 @@ Whole CI
    aimed at. Both runs passed 204 tests, ended SIGNOFF PASS on both
    configurations (26 of 26 rows and 3 of 3 faults of the whole amplifier,
    2 of 2 rows and 1 of 1 fault of the drawn core), and printed an empty
-   signoff/pending. That leaves about 125
+   signoff/pending. That left about 125
    CPU-minutes below the 180 budgeted for CI with the benches of the enable,
    ESD and low-gain modes.
+
+Whole CI with the enable
+   With the enable and isolation benches and the enable fault, ``.ci/run``
+   on a clean clone with an empty HOME took 1,105 s of wall time and 4,650 s
+   (77.5 minutes) of CPU time on 8 cores. Three simulations of another
+   record and up to two more shared the machine through the run (load 5 to
+   12), so both figures read high against the quiet 566 s and 53.8
+   CPU-minutes before. It passed 234 tests, ended SIGNOFF PASS on both
+   configurations (31 of 31 rows and 4 of 4 faults of the whole amplifier,
+   2 of 2 rows and 1 of 1 fault of the drawn core) and printed an empty
+   signoff/pending. ``make`` on a clean clone took 194 s of wall time and
+   599 s of CPU time under the same load. The two-core figure was not
+   measured again.
 
 Failures and fixes
 ------------------

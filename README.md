@@ -148,14 +148,16 @@ and then keeps it over the whole supply and temperature range.
 
 `make` builds the GDS, runs the nine benches on the extracted core at tt in
 one `signoff sim` call and prints the table that signoff writes for it, with
-the trim code. On a clean clone it took 125 s of wall time and 398 s of CPU
-time on 8 cores.
+the trim code. On a clean clone it took 194 s of wall time and 599 s of CPU
+time on 8 cores, with other simulations sharing the machine.
 
 `.ci/run` installs the Python requirements, runs `make test` and prints
 `signoff/pending`, its wall time and its CPU time (user and system time of
-itself and its children). On a clean clone with an empty HOME it took 566 s
-of wall time and 3,230 s of CPU time on 8 cores, and 1,753 s with 3,151 s of
-CPU time on two cores (`taskset -c 0,1`).
+itself and its children). On a clean clone with an empty HOME it took
+1,105 s of wall time and 4,650 s of CPU time on 8 cores, while up to five
+other simulations shared the machine. Before the enable benches it took
+1,753 s with 3,151 s of CPU time on two cores (`taskset -c 0,1`), which was
+not measured again.
 
 The project needs ngspice 45, OpenVAF, KLayout with the kit's PCells, the IHP SG13G2
 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`
