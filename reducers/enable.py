@@ -57,18 +57,21 @@ def wake_time(time, table, operating_point, begin, end, band, current_share):
     return window[last_outside + 1] - begin, last_name, False
 
 
-def reduce(paths, vdd, sleep_delay, sleep_window, band, current_share):
+def read_run(paths, vdd, pattern, wanted):
+    """The run's table, the running operating point and the en edges at half the supply, which must follow pattern."""
     enable_path, op_path = paths
     table = read_table(enable_path, "time")
-    time = table.scale
     operating_point = read_operating_point(op_path, NODES)
-    vdd = supply_voltage(vdd)
-
-    # en edges at half the supply
-    edges = crossings(time, table.real("en_pin"), vdd / 2)
+    edges = crossings(table.scale, table.real("en_pin"), supply_voltage(vdd) / 2)
     found = tuple(direction for _, direction in edges)
-    if found != PATTERN:
-        raise ReducerError(f"{enable_path}: en should fall, rise, fall and rise, found {' '.join(found) or 'no edge'}")
+    if found != pattern:
+        raise ReducerError(f"{enable_path}: en should {wanted}, found {' '.join(found) or 'no edge'}")
+    return enable_path, table, operating_point, edges
+
+
+def reduce(paths, vdd, sleep_delay, sleep_window, band, current_share):
+    enable_path, table, operating_point, edges = read_run(paths, vdd, PATTERN, "fall, rise, fall and rise")
+    time = table.scale
     (fall_long, _), (rise_long, _), (fall_short, _), (rise_short, _) = edges
     if rise_long < fall_long + sleep_delay + sleep_window:
         raise ReducerError(f"{enable_path}: en is low for {1e9 * (rise_long - fall_long):.0f} ns, shorter than the "
@@ -98,16 +101,8 @@ def wake_figures(path, table, operating_point, windows, band, current_share):
 
 def reduce_held(paths, vdd, margin, sleep_window, band, current_share):
     """En low from the start, while the supply ramps, then one rise."""
-    enable_path, op_path = paths
-    table = read_table(enable_path, "time")
+    enable_path, table, operating_point, edges = read_run(paths, vdd, ("rise",), "rise once")
     time = table.scale
-    operating_point = read_operating_point(op_path, NODES)
-    vdd = supply_voltage(vdd)
-
-    edges = crossings(time, table.real("en_pin"), vdd / 2)
-    found = tuple(direction for _, direction in edges)
-    if found != ("rise",):
-        raise ReducerError(f"{enable_path}: en should rise once, found {' '.join(found) or 'no edge'}")
     rise = edges[0][0]
 
     # sleep current just before the rise

@@ -421,6 +421,18 @@ def paragraph(text):
     return textwrap.fill(text, width=78) + "\n"
 
 
+def replace_section(doc, start, end, text):
+    """Put text, a section from its start marker to its end marker, in place of that section of doc."""
+    doc = pathlib.Path(doc)
+    old = doc.read_text() if doc.is_file() else ""
+    first, last = old.find(start), old.find(end)
+    if 0 <= first < last:
+        new = old[:first] + text + old[last + len(end):].lstrip("\n")
+    else:
+        new = old.rstrip("\n") + "\n\n" + text
+    doc.write_text(new)
+
+
 def judged_text(report):
     items = report["checks"]["spec"]["items"]
     missed = [item.get("name", "?") for item in items if item.get("status") != "pass"]

@@ -18,7 +18,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from crossings import corner_entry, list_table, toml_table, toml_value  # noqa: E402
+from crossings import corner_entry, list_table, replace_section, toml_table, toml_value  # noqa: E402
 
 BUILD = ROOT / "build" / "enable_records"
 CONFIG = BUILD / "records.toml"
@@ -196,13 +196,7 @@ def section(record):
 
 
 def write_doc(record):
-    old = DOC.read_text() if DOC.is_file() else ""
-    start, end = old.find(START), old.find(END)
-    if 0 <= start < end:
-        new = old[:start] + section(record) + old[end + len(END):].lstrip("\n")
-    else:
-        new = old.rstrip("\n") + "\n\n" + section(record)
-    DOC.write_text(new)
+    replace_section(DOC, START, END, section(record))
 
 
 def main(argv):

@@ -16,7 +16,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "scripts"), str(ROOT)]
 
-from crossings import CrossingsError, corner_entry, list_table, paragraph, read_report, read_values, toml_table  # noqa: E402
+from crossings import (CrossingsError, corner_entry, list_table, paragraph, read_report, read_values,  # noqa: E402
+                       replace_section, toml_table)
 from reducers.singletone import phasors  # noqa: E402
 from reducers.table import ReducerError, read_table  # noqa: E402
 from reducers.twotone import dbm  # noqa: E402
@@ -324,13 +325,7 @@ def section(record):
 
 
 def write_doc(record):
-    old = DOC.read_text() if DOC.is_file() else ""
-    start, end = old.find(START), old.find(END)
-    if 0 <= start < end:
-        new = old[:start] + section(record) + old[end + len(END):].lstrip("\n")
-    else:
-        new = old.rstrip("\n") + "\n\n" + section(record)
-    DOC.write_text(new)
+    replace_section(DOC, START, END, section(record))
 
 
 def main(argv):

@@ -132,3 +132,17 @@ def test_garbled_values(run):
     (run / "spec" / "values.csv").write_text("row,where,value\ns21_high,fast_hot_low,x\n")
     with pytest.raises(crossings.CrossingsError, match="line 2"):
         crossings.write_doc(run, run / "crossings.toml", run / "absent.json", run / "crossings.rst")
+
+
+def test_section_replaced_in_place(tmp_path):
+    doc = tmp_path / "crossings.rst"
+    doc.write_text("head\n\n.. a start\nold a\n.. a end\n\n.. b start\nold b\n.. b end\n")
+    crossings.replace_section(doc, ".. a start", ".. a end", ".. a start\nnew a\n.. a end\n")
+    assert doc.read_text() == "head\n\n.. a start\nnew a\n.. a end\n.. b start\nold b\n.. b end\n"
+
+
+def test_missing_section_appended(tmp_path):
+    doc = tmp_path / "crossings.rst"
+    doc.write_text("head\n\n.. b end\n.. b start\n")
+    crossings.replace_section(doc, ".. b start", ".. b end", ".. b start\nnew b\n.. b end\n")
+    assert doc.read_text() == "head\n\n.. b end\n.. b start\n\n.. b start\nnew b\n.. b end\n"
