@@ -21,7 +21,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from crossings import list_table, toml_table, toml_value  # noqa: E402
+from crossings import list_table, replace_section, toml_table, toml_value  # noqa: E402
 
 BUILD = ROOT / "build" / "assembly"
 CONFIG = BUILD / "assembly.toml"
@@ -346,13 +346,7 @@ def section(record, rows):
 
 
 def write_doc(record, rows):
-    old = DOC.read_text() if DOC.is_file() else ""
-    start, end = old.find(START), old.find(END)
-    if 0 <= start < end:
-        new = old[:start] + section(record, rows) + old[end + len(END):].lstrip("\n")
-    else:
-        new = old.rstrip("\n") + "\n\n" + section(record, rows)
-    DOC.write_text(new)
+    replace_section(DOC, START, END, section(record, rows))
 
 
 def unfinished(record, rows):
