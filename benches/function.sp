@@ -3,8 +3,8 @@
 .include $ROOT/spice/trim.spice
 .include $ROOT/benches/common/harness.spice
 
-xlna rfin rfout trim2 trim1 trim0 en vdd 0 legwin
-xharness supply vdd trim2 trim1 trim0 supply en 0 harness
+xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
+xharness supply vdd trim2 trim1 trim0 supply en 0 low_gain 0 harness
 vsupply supply 0 {vdd}
 
 * -40 dBm available from 50 ohm is 6.32 mV open-circuit amplitude per tone

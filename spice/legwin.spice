@@ -1,12 +1,13 @@
 * legwin: core and inductors
 .include inductor.spice
 
-.subckt legwin rfin rfout trim2 trim1 trim0 en vdd vss
-xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en vdd vss legwin_core
+.subckt legwin rfin rfout trim2 trim1 trim0 en low_gain vdd vss
+xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en low_gain vdd vss legwin_core
 
 * gate peaking, Q = 10 at each gate resonance
 * 5.65 and 8.6 GHz with the loaded gate capacitance of the extracted devices, above the high band
-xl3 in1 gate1 lumped_inductor l=4.0n fq=5.65g
+* l3 is tuned with the off gate shunt on gate1, about 12 fF
+xl3 in1 gate1 lumped_inductor l=3.7n fq=5.65g
 xl4 in2 gate2 lumped_inductor l=1.5n fq=8.6g
 
 * dual-band output network, Q = 10 at f1 and f3

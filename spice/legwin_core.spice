@@ -3,8 +3,9 @@
 .include stage2.spice
 .include reference.spice
 .include trim_bank.spice
+.include low_gain.spice
 
-.subckt legwin_core rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en vdd vss
+.subckt legwin_core rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en low_gain vdd vss
 * 6 pF: 5 ohm at 5.25 GHz against the 50 ohm source
 xccin in1 rfin cap_cmim w=63u l=63u
 xstage1 in1 gate1 out1 vbp vdd vss stage1
@@ -22,6 +23,8 @@ xesdout_vdd vdd rfout vss diodevdd_2kv
 * nbias and pbias are core nets, so that benches reach them by one name on the schematic and the extracted core
 xreference vbp nbias pbias en en_b vdd vss reference
 xbank bank trim2 trim1 trim0 en_b vdd vss trim_bank
+* low_gain_b is a core net, so that benches reach it by one name on the schematic and the extracted core
+xlow_gain gate1 in2 low_gain low_gain_b en_b vdd vss low_gain
 
 * supply decoupling, about 20 pF
 * about 3 ohm in series damps the 1 nH supply route against it (q near 2),

@@ -59,7 +59,7 @@ def test_wire_in_series_on_both_ports(wire_nh, henry):
     parts = elements(deck)
     assert "portnum 1" in " ".join(parts["v1"]) and "portnum 2" in " ".join(parts["v2"])
     assert parts["cpad1"] == ["rfin", "0", "100f"] and parts["cpad2"] == ["rfout", "0", "100f"]
-    assert "xlna rfin rfout trim2 trim1 trim0 en vdd 0 legwin" in deck
+    assert "xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin" in deck
     assert "vlevel en_level supply 0" in deck
 
 

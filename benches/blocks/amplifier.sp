@@ -6,8 +6,8 @@
 .include $ROOT/benches/common/harness.spice
 .options method=gear reltol=1e-4
 
-xlna rfin rfout trim2 trim1 trim0 en vdd 0 legwin
-xharness supply vdd trim2 trim1 trim0 supply en 0 harness
+xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
+xharness supply vdd trim2 trim1 trim0 supply en 0 low_gain 0 harness
 vsupply supply 0 {vdd}
 
 * 50 ohm ports behind 100 fF pads
@@ -44,7 +44,7 @@ meas ac peak2 max_at transfer2
 let peak1_ghz = peak1 / 1e9
 let peak2_ghz = peak2 / 1e9
 * l3 and l4 as in spice/legwin.spice
-let l3_nh = 4.0
+let l3_nh = 3.7
 let l4_nh = 1.5
 let gate1_pf = 1e3 / ((2 * pi * peak1_ghz)^2 * l3_nh)
 let gate2_pf = 1e3 / ((2 * pi * peak2_ghz)^2 * l4_nh)

@@ -7,14 +7,14 @@
 .options method=gear reltol=1e-4
 
 * legwin with a sense source in series with each gate inductor, values as in spice/legwin.spice
-xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en vdd 0 legwin_core
-xl3 in1 sense1 lumped_inductor l=4.0n fq=5.65g
+xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en low_gain vdd 0 legwin_core
+xl3 in1 sense1 lumped_inductor l=3.7n fq=5.65g
 vsense1 sense1 gate1 dc 0
 xl4 in2 sense2 lumped_inductor l=1.5n fq=8.6g
 vsense2 sense2 gate2 dc 0
 xl1 rfout 0 lumped_inductor l=1.72n fq=2.44g
 xl2 rfout bank lumped_inductor l=2.88n fq=3.5g
-xharness supply vdd trim2 trim1 trim0 supply en 0 harness
+xharness supply vdd trim2 trim1 trim0 supply en 0 low_gain 0 harness
 vsupply supply 0 {vdd}
 
 * 50 ohm ports behind 100 fF pads

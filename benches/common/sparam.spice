@@ -3,8 +3,8 @@
 .include $ROOT/spice/trim.spice
 .include $ROOT/benches/common/harness.spice
 
-xlna rfin rfout trim2 trim1 trim0 en vdd 0 legwin
-xharness supply vdd trim2 trim1 trim0 en_level en 0 harness
+xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
+xharness supply vdd trim2 trim1 trim0 en_level en 0 low_gain 0 harness
 vsupply supply 0 {vdd}
 
 * 50 ohm ports behind 100 fF pads

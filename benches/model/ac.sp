@@ -6,7 +6,7 @@
 .include ${root}/benches/common/harness.spice
 
 ${legwin}
-xharness supply vdd trim2 trim1 trim0 supply en 0 harness
+xharness supply vdd trim2 trim1 trim0 supply en 0 low_gain 0 harness
 vsupply supply 0 {vdd}
 
 * 50 ohm ports behind 100 fF pads, probed at the pins

@@ -5,8 +5,8 @@
 .include ${root}/spice/trim.spice
 .include ${root}/benches/common/harness.spice
 
-xlna rfin rfout trim2 trim1 trim0 en vdd 0 legwin
-xharness supply vdd trim2 trim1 trim0 supply en 0 harness
+xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
+xharness supply vdd trim2 trim1 trim0 supply en 0 low_gain 0 harness
 vsupply supply 0 {vdd}
 
 * tone from 50 ohm, its open-circuit amplitude stepped by the envelope

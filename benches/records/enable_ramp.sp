@@ -3,8 +3,8 @@
 .include $ROOT/spice/trim.spice
 .include $ROOT/benches/common/harness.spice
 
-xlna rfin rfout trim2 trim1 trim0 en vdd 0 legwin
-xharness supply pin trim2 trim1 trim0 en_level en 0 harness
+xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
+xharness supply pin trim2 trim1 trim0 en_level en 0 low_gain 0 harness
 
 * the op sees the full supply with en high, the transient the ramp with en low until 1 ms + 1 us
 .param ramp_time=1m rise={ramp_time + 1u} stop_time={rise + 1.5u}
