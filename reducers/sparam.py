@@ -16,7 +16,8 @@ def decibel(values):
     return 20 * np.log10(np.abs(values))
 
 
-def reduce(path):
+def measure(path):
+    """The S-parameter figures of one sparam.dat, by name."""
     table = read_table(path, "frequency")
     frequency = table.scale
     s11, s21 = table.complex("s_1_1"), table.complex("s_2_1")
@@ -42,17 +43,21 @@ def reduce(path):
         s11_low = decibel(s11[table.span(*LOW_BAND, "2.40 to 2.48 GHz")]).max()
         s11_high = decibel(s11[table.span(*HIGH_BAND, "5.15 to 5.35 GHz")]).max()
 
-    return [
-        figure(path, "s21_2g44_db", s21_low),
-        figure(path, "s21_5g25_db", s21_high),
-        figure(path, "s21_3g5_db", s21_notch),
-        figure(path, "notch_rejection_db", s21_low - s21_notch),
-        figure(path, "s11_low_max_db", s11_low),
-        figure(path, "s11_high_max_db", s11_high),
-        figure(path, "k_min", network.stability[span].min()),
-        figure(path, "delta_max", delta[span].max()),
-        figure(path, "gain_balance_db", abs(s21_low - s21_high)),
-    ]
+    return {
+        "s21_2g44_db": s21_low,
+        "s21_5g25_db": s21_high,
+        "s21_3g5_db": s21_notch,
+        "notch_rejection_db": s21_low - s21_notch,
+        "s11_low_max_db": s11_low,
+        "s11_high_max_db": s11_high,
+        "k_min": network.stability[span].min(),
+        "delta_max": delta[span].max(),
+        "gain_balance_db": abs(s21_low - s21_high),
+    }
+
+
+def reduce(path):
+    return [figure(path, name, value) for name, value in measure(path).items()]
 
 
 def main(argv=None):
