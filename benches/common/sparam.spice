@@ -4,8 +4,9 @@
 .include $ROOT/benches/common/harness.spice
 
 xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
-xharness supply vdd trim2 trim1 trim0 en_level en 0 low_gain 0 harness
+xharness supply vdd trim2 trim1 trim0 en_level en low_gain_level low_gain 0 harness
 vsupply supply 0 {vdd}
+vlow_gain low_gain_level 0 0
 
 * 50 ohm ports behind 100 fF pads
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
