@@ -82,7 +82,8 @@ def compression_point(tone_dbm, gain_db, drop_db=1.0):
     return tone_dbm[index - 1] + fraction * (tone_dbm[index] - tone_dbm[index - 1])
 
 
-def reduce(path, steps_path):
+def step_gains(path, steps_path):
+    """The tone's frequency, and per step the available power and the gain in dB."""
     frequency, tone_dbm, (v_out, v_source) = phasors(path, steps_path, ["v_out", "v_source"])
     expected = np.array([source_amplitude(level) for level in tone_dbm])
     mismatch = np.abs(np.abs(v_source) / expected - 1)
@@ -93,7 +94,11 @@ def reduce(path, steps_path):
     if np.any(v_out == 0):
         raise ReducerError(f"{path}: v_out has no tone at {frequency / 1e9:g} GHz")
 
-    gain_db = 20 * np.log10(2 * np.abs(v_out) / np.abs(v_source))
+    return frequency, tone_dbm, 20 * np.log10(2 * np.abs(v_out) / np.abs(v_source))
+
+
+def reduce(path, steps_path):
+    frequency, tone_dbm, gain_db = step_gains(path, steps_path)
     p1db = compression_point(tone_dbm, gain_db)
     name = band_name(frequency, frequency)
     output = p1db + np.interp(p1db, tone_dbm, gain_db)

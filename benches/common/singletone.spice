@@ -1,14 +1,12 @@
-* legwin stepped single-tone run, shared by both bands
+* legwin stepped single-tone run, shared by both bands and both gain modes
 .include $ROOT/spice/legwin.spice
 .include $ROOT/spice/trim.spice
 .include $ROOT/benches/common/harness.spice
 
 xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
-xharness supply vdd trim2 trim1 trim0 supply en 0 low_gain 0 harness
+xharness supply vdd trim2 trim1 trim0 supply en low_gain_level low_gain 0 harness
 vsupply supply 0 {vdd}
 
-* levels of available power from 50 ohm, one step each
-.param first_dbm=-36 level_db=2 levels=17
 .param first_amplitude={2*sqrt(2*50*1e-3*pwr(10, first_dbm/10))}
 
 * every time is a whole number of periods, so each window lies on the linearized grid
