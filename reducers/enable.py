@@ -33,8 +33,9 @@ def window_mean(time, values, start, length):
     return trapezoid(edge_values, edge_time) / length
 
 
-def wake_time(time, table, operating_point, begin, end, band, current_share):
-    """Time from BEGIN until every node and the supply current stay near the running operating point.
+def wake_time(time, table, operating_point, begin, end, band, current_share, nodes=NODES):
+    """Time from BEGIN until every node and the supply current (unless CURRENT_SHARE is None) stay near the
+    running operating point.
 
     Returns the time, the signal that settled last and whether the window ended first."""
     inside = (time >= begin) & (time < end)
@@ -42,9 +43,10 @@ def wake_time(time, table, operating_point, begin, end, band, current_share):
         raise ReducerError(f"no samples between {begin:g} and {end:g} s")
     window = time[inside]
     last_outside, last_name = -1, None
-    signals = [(name, table.real(name), band) for name in NODES]
-    current = operating_point["supply_current"]
-    signals.append(("supply_current", table.real("supply_current"), current_share * current))
+    signals = [(name, table.real(name), band) for name in nodes]
+    if current_share is not None:
+        current = operating_point["supply_current"]
+        signals.append(("supply_current", table.real("supply_current"), current_share * current))
     for name, values, limit in signals:
         reference = operating_point[name]
         outside = np.flatnonzero(np.abs(values[inside] - reference) > limit)
