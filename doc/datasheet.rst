@@ -516,12 +516,13 @@ towards vdd, and the pins sit at 0 V DC in every mode.
 Area and layout
 ---------------
 
-The drawn core measures 573.1 by 167.4 um, 95,944 um²
+The drawn core measures 573.1 by 254.6 um, 145,921 um²
 (``legwin_core.area_um2`` of ``signoff run signoff/legwin_core.toml``, which
-ends SIGNOFF PASS with zero DRC errors, an LVS match of 69 devices and 15
+ends SIGNOFF PASS with zero DRC errors, an LVS match of 81 devices and 16
 ports and the LEF abstract judged against the layout). The inductors and
 pads are not included. en enters on Metal2 at the right edge, beside the
-reference.
+reference, and low_gain on Metal2 at the right edge of the low-gain row
+along the top.
 
 .. figure:: legwin_core.png
 

@@ -588,7 +588,30 @@ Metal2 and Metal3.
 The enable inverter and the four clamps sit at the right end of the
 reference. en enters on Metal2 at the core's right edge, and en_b runs on
 Metal3 from the reference up to the bank's pull-up switch, which has an
-NWell and an ntap of its own. The core measures 549.1 by 167.4 um.
+NWell and an ntap of its own.
+
+The low-gain block (layout/low_gain.py) is a row of its own above the vdd
+bus, 154.0 by 85.2 um, from the gate1 riser to the in2 riser (x 118.2 to
+272.2 um, y 169.4 to 254.6 um). The gate shunt's 44.7 um capacitor sits at
+its left end over the 20 um low_gain decoupling capacitor, and the load
+shunt's 73 um capacitor at its right end. Each shunt rppd is turned a
+quarter so that its heads face left and right: one head on a 3 um stack from
+Metal1 to TopMetal2 on the block's edge, which a TopMetal2 strap as tall as
+the resistor is wide (8 and 20 um) joins to the riser, the other on a
+TopMetal1 strap onto the capacitor's top plate. Both switches lie in a strip
+along the row's bottom edge: the load switch under its capacitor, its drain
+straight up into the bottom plate on Metal5, and the gate switch right of
+the decoupling capacitor, its drain on a 3 um Metal5 riser up into the gate
+capacitor's bottom plate. The two 20 kohm drain bias rppd stand upright in
+the gap between the capacitors, their upper heads stacked into the bottom
+plates, and the low_gain inverter sits below the gate shunt's capacitor,
+right of the decoupling capacitor. A vss rail runs along the row's bottom
+edge and reaches the vss bus on Metal1 and Metal2 through the gaps left of
+stage 1 and stage 2, crossing the vdd bus on Metal1. low_gain enters on
+Metal2 at the core's right edge like en, and en_b leaves the bank's riser on
+Metal3 up the gap left of the bank and runs along the row on Metal4. The row
+sets the core's height: the core measures 573.1 by 254.6 um (145,921 um2),
+87.2 um taller than without the low-gain block.
 
 .. figure:: legwin_core.png
 
@@ -610,6 +633,11 @@ NWell and an ntap of its own. The core measures 549.1 by 167.4 um.
    * - trim bank
      - the seven unit cmim in one row, D 2 1 2 0 2 1 2 D, with a dummy unit
        on vss at each end. Each 98 um pull-up is two 49 um rppd in series.
+   * - low gain
+     - each switch has a tie strip under its sources and the inverter's
+       NMOS a tie of its own; the two bias rppd share a tie strip between
+       them, and rload and rgate each have a tie below, on a Metal1 drop to
+       the rail. The two PMOS share one NWell with an ntap on vdd.
    * - every block
      - ptap strips keep every N+ area within 20 um of a tie (LU.b), each
        rppd has a tie beside it and every NWell has an ntap on vdd.

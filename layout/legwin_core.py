@@ -5,6 +5,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit
+import low_gain
 import reference
 import stage1
 import stage2
@@ -162,9 +163,14 @@ def draw(layout):
     signal_top = max(first.box.top, second.box.top, ccin.plate.top)
     vdd_bus = box(0.0, signal_top + 3.0, second.box.right + GAP / 2, signal_top + 3.0 + BUS)
     bank = Block(core, trim_bank)
-    top = max(vdd_bus.top, signal_y + RF + 3.0 + bank.cell.dbbox().height())
-    bank.place(ccout.plate.right + GAP, top - bank.cell.dbbox().height())
+    ceiling = max(vdd_bus.top, signal_y + RF + 3.0 + bank.cell.dbbox().height())
+    bank.place(ccout.plate.right + GAP, ceiling - bank.cell.dbbox().height())
     right = bank.box.right
+
+    # low-gain row above the vdd bus, from the gate1 riser to the in2 riser
+    shunts = Block(core, low_gain)
+    shunts.place(first.box.left, ceiling + 2.0)
+    top = shunts.box.top
 
     # supply buses and the vdd spine on the left edge
     stack(core, "Metal2", "Metal3", box(0.0, BUS, SPINE, vdd_bus.bottom))
@@ -209,6 +215,7 @@ def draw(layout):
     labels["in1"] = ("TopMetal1", pya.DPoint(riser.center().x, top - 1.0))
 
     # gates: TopMetal2 risers from the stage's left edge
+    risers = {}
     for block, name in ((first, "gate1"), (second, "gate2")):
         pin = block.pin("gate")
         edge = block.box.left
@@ -217,6 +224,7 @@ def draw(layout):
         fill(core, ["Metal4"], box(area.right - 1.0, pin.bottom, pin.right, pin.top))
         riser = box(area.left + 0.5, area.bottom, area.right - 0.5, top)
         fill(core, ["TopMetal2"], riser)
+        risers[name] = riser
         labels[name] = ("TopMetal2", pya.DPoint(riser.center().x, top - 1.0))
 
     # outputs: Metal4 pin up to TopMetal1 and over to the coupling top plate
@@ -238,6 +246,7 @@ def draw(layout):
     fill(core, ["TopMetal1"], box(area.left, pin.bottom, pin.right, pin.top))
     riser = box(area.left, area.bottom, area.right, top)
     fill(core, ["TopMetal2"], riser)
+    risers["in2"] = riser
     labels["in2"] = ("TopMetal2", pya.DPoint(riser.center().x, top - 1.0))
 
     # rfout under the bank to the right edge
@@ -304,6 +313,42 @@ def draw(layout):
     fill(core, [metal], box(riser.left, pin.bottom, riser.right, riser.top))
     metal, pin = ref.pins["vss"]
     escape(core, metal, pin, ref.box, vss_bus.bottom + 1.0)
+
+    # low-gain row: gate1 and in2 across to their shunts on TopMetal2
+    pin = shunts.pin("gate1")
+    fill(core, ["TopMetal2"], box(risers["gate1"].left, pin.bottom, pin.right, pin.top))
+    pin = shunts.pin("in2")
+    if risers["in2"].left - pin.right < 2.0 - 1e-6:
+        raise ValueError(f"the low-gain row reaches {pin.right} um, too near the in2 riser")
+    fill(core, ["TopMetal2"], box(pin.left, pin.bottom, risers["in2"].right, pin.top))
+    # vss up the gaps left of stage 1 and stage 2, under the vdd bus on Metal1, to both ends of the row's rail
+    rail = shunts.pin("vss")
+    for left, right_edge in ((ccin.plate.right + 1.0, first.box.left - 7.0),
+                             (ccmid.plate.right + 1.0, second.box.left - 4.0)):
+        # each stack keeps 0.5 um from the via arrays of the bus and the rail, which the metal bridges
+        fill(core, ["Metal1", "Metal2"], box(left, vss_bus.top - 1.0, right_edge, vss_bus.top + 0.5))
+        stack(core, "Metal1", "Metal2", box(left, vss_bus.top + 0.5, right_edge, vdd_bus.bottom - 1.0))
+        fill(core, ["Metal1"], box(left, vdd_bus.bottom - 1.0, right_edge, rail.top))
+        if left < rail.left:
+            fill(core, ["Metal1", "Metal2"], box(left, rail.bottom, rail.left + 1.0, rail.top))
+            stack(core, "Metal1", "Metal2", box(left, rail.bottom, rail.left - 0.5, rail.top))
+        else:
+            fill(core, ["Metal1", "Metal2"], box(rail.right - 1.0, rail.bottom, right_edge, rail.top))
+            stack(core, "Metal1", "Metal2", box(rail.right + 0.5, rail.bottom, right_edge, rail.top))
+    pin = shunts.pin("vdd")
+    fill(core, ["Metal3"], box(pin.left, vdd_bus.top - 1.0, pin.right, pin.top))
+    # low_gain in from the right edge like en, en_b from the bank's riser down the gap left of the bank
+    pin = shunts.pin("low_gain")
+    fill(core, ["Metal2"], box(pin.left, pin.bottom, right, pin.top))
+    labels["low_gain"] = ("Metal2", pya.DPoint(right - 1.0, pin.center().y))
+    pin = shunts.pin("en_b")
+    riser = bank.pin("en_b")
+    column = ccout.plate.right + 7.0
+    join = bank.box.bottom - 6.0
+    fill(core, ["Metal4"], box(pin.left, pin.bottom, column + 0.6, pin.top))
+    stack(core, "Metal3", "Metal4", box(column, pin.bottom, column + 0.6, pin.top))
+    fill(core, ["Metal3"], box(column, join, column + 0.6, pin.top))
+    fill(core, ["Metal3"], box(column, join, riser.right, join + 0.6))
 
     # decoupling: top plates down to the vdd bus, bottom plates joined to the damping resistor
     for index, cap in enumerate(decaps):

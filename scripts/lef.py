@@ -25,6 +25,7 @@ PORTS = {
     "rfin": ("INPUT", "SIGNAL"),
     "rfout": ("OUTPUT", "SIGNAL"),
     "en": ("INPUT", "SIGNAL"),
+    "low_gain": ("INPUT", "SIGNAL"),
     "trim2": ("INPUT", "SIGNAL"),
     "trim1": ("INPUT", "SIGNAL"),
     "trim0": ("INPUT", "SIGNAL"),

@@ -93,16 +93,16 @@ ESD protection, the views and the changes from the original design.
 empty. `signoff run signoff/legwin.toml` ends SIGNOFF PASS, with all four
 faults caught.
 
-`signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the same core:
-zero DRC errors in the kit's deck, an LVS match of 69 devices and 15 ports,
-the LEF abstract judged against the layout, and S21 at 5.25 GHz of 18.25,
-13.98, 15.55 and 19.96 dB at tt, slow_cold, slow_hot and fast_cold (codes 3,
-1, 1 and 5) on the extracted core.
+`signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the drawn core:
+zero DRC errors in the kit's deck, an LVS match of 81 devices and 16 ports,
+the LEF abstract judged against the layout, and S21 at 5.25 GHz of 16.74,
+12.31, 14.14 and 18.25 dB at tt, slow_cold, slow_hot and fast_cold (codes 3,
+1, 1 and 5) on the extracted core with the low-gain block, low_gain held low.
 
 | drawn core | value | run |
 |---|---|---|
-| legwin_core.area_um2 | 95,944 um² (573.1 by 167.4 um) | `signoff run signoff/legwin_core.toml` |
-| legwin_core.wiring_fF | 1,758 fF, with the ESD diodes' own metal | `signoff run signoff/legwin_core.toml` |
+| legwin_core.area_um2 | 145,921 um² (573.1 by 254.6 um) | `signoff run signoff/legwin_core.toml` |
+| legwin_core.wiring_fF | 2,067 fF, with the ESD diodes' own metal | `signoff run signoff/legwin_core.toml` |
 
 ![The drawn core](doc/legwin_core.png)
 
