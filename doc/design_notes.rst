@@ -1356,3 +1356,18 @@ Magic and the kit's ESD diodes
    Magic on it against the schematic without the diodes, and puts the four
    diode lines back. The fault builds of signoff/legwin.toml run
    ``make pex``, so each faulted copy is extracted again.
+
+High-gain loss of the first drawn low-gain block
+   With the low-gain block drawn in a row above the vdd bus, the extracted
+   core lost more high-gain S21 than the finger-by-finger form had shown.
+   The sparam run with low_gain low gave 18.13 / 16.74 dB at tt (code 3) and
+   14.70 / 12.31 dB at slow_cold (code 1), against 18.68 / 18.25 and
+   15.43 / 13.98 dB before the mode (2.44 / 5.25 GHz), and NF at 5.25 GHz at
+   tt rose from 3.06 to 3.46 dB. On the form the loss was 0.23 to 0.30 and
+   0.41 to 0.51 dB. In low gain S11 in the 5.2 GHz band read -7.58 dB at tt
+   and -7.55 dB at slow_cold. L3 of 3.3 nH in place of 3.7 nH moved S21 at
+   5.25 GHz at slow_cold by -0.02 dB, so the loss does not come from gate1's
+   tuning. The extraction puts 62 fF on the load switch drain against about
+   45 fF of switch, and the in2 and gate1 risers now run 87 um further to the
+   new top edge, so the load shunt's placement at in2 is the first suspect.
+   This cut is not kept as it stands.
