@@ -1369,5 +1369,10 @@ High-gain loss of the first drawn low-gain block
    5.25 GHz at slow_cold by -0.02 dB, so the loss does not come from gate1's
    tuning. The extraction puts 62 fF on the load switch drain against about
    45 fF of switch, and the in2 and gate1 risers now run 87 um further to the
-   new top edge, so the load shunt's placement at in2 is the first suspect.
+   new top edge. With each shunt's resistor moved from its node to vss in a
+   copy of the schematic and of the extracted netlist (sparam, slow_cold,
+   code 1), S21 at 5.25 GHz came back from 12.31 to 13.19 dB without the
+   load shunt and to 12.83 dB without the gate shunt, so the off shunts'
+   own parasitics (the MIM bottom plates, the wide rppd heads and the
+   switches) cost about 0.9 and 0.5 dB there and the longer routes the rest.
    This cut is not kept as it stands.
