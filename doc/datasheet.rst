@@ -513,6 +513,53 @@ This is in addition to the 100 fF pad estimate and the core's own
 capacitance at each pin. The junction part falls as the pin's DC level rises
 towards vdd, and the pins sit at 0 V DC in every mode.
 
+Assembly
+--------
+
+Every row is taken with the pads at the die and no bond wire. ``make
+assembly`` ran the sparam testbench on the extracted core at the four
+corners (codes 3, 1, 1 and 5) with an ideal inductor in series between each
+50 ohm port and its pad (crossings record, section Assembly). Every row holds
+at every corner with 0.5 nH and with 1 nH, so flip-chip bumps and bond wires
+of up to 1 nH on both RF pads keep the specification. With 1 nH, S11 in the
+5.2 GHz band at fast_cold is only 0.12 dB inside its limit. A 1.8 pF
+capacitor in series with the input on the board, between the source and the
+wire, widens that to 1.72 dB and keeps every other row.
+
+.. list-table:: Worst figure over the four corners with bond wires,
+   extracted core, codes 3, 1, 1 and 5
+   :header-rows: 1
+
+   * - assembly
+     - S21, lowest
+     - S11 2.40 to 2.48 GHz, highest
+     - S11 5.15 to 5.35 GHz, highest
+     - K, lowest
+   * - pads at the die (the rows)
+     - 13.98 dB, 5.25 GHz, slow_cold
+     - -12.91 dB, slow_cold
+     - -12.40 dB, fast_cold
+     - 1.71
+   * - 0.5 nH at each pad
+     - 13.20 dB, 5.25 GHz, slow_cold
+     - -14.80 dB, slow_cold
+     - -9.06 dB, fast_cold
+     - 1.71
+   * - 1 nH at each pad
+     - 12.09 dB, 5.25 GHz, slow_cold
+     - -15.57 dB, fast_cold
+     - -7.12 dB, fast_cold
+     - 1.71
+   * - 1 nH at each pad, 1.8 pF in series at the input
+     - 12.24 dB, 5.25 GHz, slow_cold
+     - -9.24 dB, slow_cold
+     - -8.72 dB, fast_cold
+     - 1.71
+
+The wires were simulated without resistance or coupling between them. With
+the series capacitor rfin has no DC path to ground outside the core and
+settles where the leakage of its ESD diodes puts it.
+
 Area and layout
 ---------------
 
@@ -576,8 +623,8 @@ committed sources and are not committed.
 What is not modelled
 --------------------
 
-Bond wires are not modelled, and no ESD event is simulated (section ESD
-protection).
+Bond wires are simulated only as the ideal inductors of the section
+Assembly, and no ESD event is simulated (section ESD protection).
 Every inductor is a lumped ideal inductor with a series resistor that gives
 Q = 10 at its resonance, placed outside the core, so no inductor layout,
 coupling or substrate loss is simulated. The pad capacitance of 100 fF is an
