@@ -230,12 +230,10 @@ The model figures below are from the model bench of ``signoff run
 signoff/legwin.toml``, which fits the model at each corner to the extracted
 core and then simulates it. The transistor figures are from the two-tone runs
 of ``make linearity`` at -34 dBm available per tone (Crossings, section
-Transistor linearity), on the extracted core as it was before the enable was
-added. The enable moved no model IIP3 by more than 0.01 dB between the two
-signoff runs, and the linearity record was not run again. The transistors lie 0.10 to
-0.20 dB above the model's IIP3 in seven of the eight bands and corners and
-0.03 dB below it at 5.25 GHz at slow_hot, so the model overstates IIP3 by
-0.03 dB at most.
+Transistor linearity), on the same extracted core with the same codes. The
+transistors lie 0.10 to 0.22 dB above the model's IIP3 in seven of the eight
+bands and corners and 0.04 dB below it at 5.25 GHz at slow_hot, so the model
+overstates IIP3 by 0.04 dB at most.
 
 .. list-table:: IIP3 and P1dB, Verilog-A model and extracted core
    :header-rows: 1
@@ -248,58 +246,64 @@ signoff runs, and the linearity record was not run again. The transistors lie 0.
      - P1dB at 2.44 GHz, model
      - P1dB at 5.25 GHz, model
    * - tt, code 3
-     - -9.14 dBm
-     - -8.95 dBm
-     - -11.19 dBm
-     - -11.09 dBm
-     - -18.43 dBm
-     - -20.24 dBm
+     - -9.07 dBm
+     - -8.88 dBm
+     - -11.26 dBm
+     - -11.17 dBm
+     - -18.36 dBm
+     - -20.30 dBm
    * - slow_cold, code 1
-     - -8.64 dBm
-     - -8.44 dBm
-     - -12.02 dBm
-     - -11.87 dBm
-     - -17.92 dBm
-     - -20.89 dBm
+     - -8.61 dBm
+     - -8.39 dBm
+     - -12.00 dBm
+     - -11.85 dBm
+     - -17.90 dBm
+     - -20.87 dBm
    * - slow_hot, code 1
-     - -10.61 dBm
-     - -10.49 dBm
-     - -11.05 dBm
-     - -11.08 dBm
-     - -19.76 dBm
-     - -20.09 dBm
-   * - fast_cold, code 6
-     - -7.26 dBm
-     - -7.13 dBm
-     - -11.37 dBm
-     - -11.18 dBm
-     - -16.65 dBm
-     - -20.37 dBm
+     - -10.57 dBm
+     - -10.44 dBm
+     - -11.15 dBm
+     - -11.19 dBm
+     - -19.72 dBm
+     - -20.18 dBm
+   * - fast_cold, code 5
+     - -7.18 dBm
+     - -7.02 dBm
+     - -11.46 dBm
+     - -11.30 dBm
+     - -16.57 dBm
+     - -20.44 dBm
 
 Every power is the available power of one tone from the 50 ohm source. P1dB
 is input-referred, from the model's single-tone sweep in 1 dB steps. The
 model is fitted to the transistors' compression, so P1dB lies about 9.3 dB
 below its IIP3, as for a cubic. The thinnest margin is IIP3 at 2.44 GHz at
-slow_hot, 1.39 dB above the specification's -12 dBm on the model, and at
-5.25 GHz it is 1.98 dB above -14 dBm at slow_cold.
+slow_hot, 1.43 dB above the specification's -12 dBm on the model, and at
+5.25 GHz it is 2.00 dB above -14 dBm at slow_cold.
 
-The model's two-tone took 0.9 s of CPU at tt, code 3, against 573 s for the
-transistor two-tone of the extracted core, about 640 times less. Both ran at
+The model's two-tone took 0.9 s of CPU at tt, code 3, against 493 s for the
+transistor two-tone of the extracted core, about 580 times less. Both ran at
 2.44 GHz over 150 ns with a 5 ps step, the transistors with -34 dBm per tone
 and the model with the -30 dBm of its bench, one after the other in one run of
 ``scripts/twotone_cpu.py`` (the last step of ``make linearity``), while other
 simulations shared the machine, and the times are user and system time of
 each ngspice process. This is a record, not a gate.
 
-At ff, 1.08 V and 85 C with bcs passives (the crossing fast_hot_low, code 6)
-a single tone on the transistors gives an input P1dB of -19.78 dBm at
-2.44 GHz and -20.97 dBm at 5.25 GHz (``make linearity``, extracted core
-before the enable was added).
-Both are below the model's -18.43 and -20.24 dBm at tt, as they are at
-slow_hot on the model, because the supply is 1.08 V. The bank does not limit
-them. At code 6 bit 0 is off, and its switch drain stays at 0.52 V or above
-up to -4 dBm available at 2.44 GHz (3.6 dBm into the load) and at 0.87 V or
-above at 5.25 GHz, so it never comes near forward bias.
+At ff, 1.08 V and 85 C with bcs passives (the crossing fast_hot_low, code 5)
+a single tone on the transistors gives an input P1dB of -19.68 dBm at
+2.44 GHz and -21.18 dBm at 5.25 GHz, and an output P1dB of -2.59 and
+-3.43 dBm (``make linearity``, extracted core). Both input figures are below
+the model's -18.36 and -20.30 dBm at tt, as they are at slow_hot on the
+model, because the supply is 1.08 V. The bank does not limit them. At code 5
+bit 1 is off, and its switch drain stays at 0.48 V or above up to -4 dBm
+available at 2.44 GHz (3.65 dBm into the load) and at 0.82 V or above at
+5.25 GHz, so it never comes near forward bias.
+
+The same runs record the ESD diodes. At the first step past the input P1dB
+the largest conduction current of any diode is 0.0013 uA (rfout to vss at
+2.44 GHz, -1.30 dBm into the load, 0.29 V forward), and up to the last step
+at -4 dBm available it stays below 2.1 uA, so the diodes neither load the
+output nor limit the compression.
 
 Curves
 ------
@@ -458,12 +462,12 @@ The sleep current row binds at the four corners above. Outside CI,
 conditions the corners leave out (crossings record, section Enable). At ff,
 1.32 V and 85 C with bcs passives and code 7, where leakage is highest and
 every bank bit is on, the sleep current is 2.50 uA, against the 10 uA that
-it is held to there, and the wake-up takes 223.3 ns. With en held low while
+it is held to there, and the wake-up takes 224.2 ns. With en held low while
 the supply ramps from 0 V over 1 ms, and raised 1 us after the ramp, the
-sleep current is 0.062, 0.0014, 0.169 and 0.037 uA and the wake-up takes
-285.4, 373.0, 354.8 and 228.1 ns at tt, slow_cold, slow_hot and fast_cold
-(codes 3, 1, 1 and 6). With a tone of -40 dBm at 5.25 GHz applied through
-the wake-up at tt (code 3), the gain is within 1 dB of its final 17.98 dB
+sleep current is 0.062, 0.0014, 0.169 and 0.033 uA and the wake-up takes
+285.5, 373.1, 354.9 and 228.0 ns at tt, slow_cold, slow_hot and fast_cold
+(codes 3, 1, 1 and 5). With a tone of -40 dBm at 5.25 GHz applied through
+the wake-up at tt (code 3), the gain is within 1 dB of its final 18.26 dB
 203.9 ns after en crosses vdd/2, before the wake-up figure of 276.7 ns.
 
 ESD protection

@@ -466,7 +466,9 @@ four corners. Against the three-step model of the table above they lie 0.10
 to 0.20 dB above it in seven of the eight bands and corners, and 0.03 dB
 below it at 5.25 GHz at slow_hot (-11.08 against -11.05 dBm). The model
 overstates IIP3 by no more than that 0.03 dB, and stage 1 has no cubic of
-its own.
+its own. With the ESD diodes drawn (codes 3, 1, 1 and 5) the transistors lie
+0.10 to 0.22 dB above the model in seven bands and corners and 0.04 dB below
+it at 5.25 GHz at slow_hot (-11.19 against -11.15 dBm).
 
 Stage 2 fault
 -------------

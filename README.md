@@ -78,10 +78,14 @@ bind at tt only. Both stretch rows are met: NF at 2.44 GHz is 3.43 dB against
 4 dB, and the band gains are 0.43 dB apart against 2 dB. The IIP3, P1dB and
 S21 error rows come from the Verilog-A model (model/legwin.va), which the
 model bench fits at each corner to the extracted core through its ports and
-then simulates. LINEARITY_SENTENCE The records outside CI are in
+then simulates. The transistor two-tone of `make linearity`, on the same
+extracted core, lies 0.10 to 0.22 dB above the model's IIP3 in seven of the
+eight bands and corners and 0.04 dB below it at 5.25 GHz at slow_hot. At the
+output P1dB at ff, 1.08 V and 85 C no ESD diode conducts more than 0.002 uA.
+The records outside CI are in
 doc/crossings.rst: the crossings of supply, temperature and process outside
 the four corners (made on the core before the enable), the enable records of
-`make enable_records` ENABLE_CORE, the transistor linearity of
+`make enable_records` (made on the present core), the transistor linearity of
 `make linearity` and the bond wire assemblies of `make assembly`. Every row
 holds at every corner with a bond wire of 0.5 nH or 1 nH in series with each
 RF pad (with 1 nH, S11 in the 5.2 GHz band at fast_cold is −7.12 dB), and a
