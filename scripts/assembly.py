@@ -21,7 +21,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from crossings import list_table, replace_section, toml_table, toml_value  # noqa: E402
+from crossings import judge, limit_text, list_table, replace_section, toml_table, toml_value  # noqa: E402
 
 BUILD = ROOT / "build" / "assembly"
 CONFIG = BUILD / "assembly.toml"
@@ -185,20 +185,6 @@ def figure_name(row):
     return row["figure"].split(".", 1)[1]
 
 
-def bound(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}{unit}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}{unit}")
-    return " and ".join(parts)
-
-
-def holds(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-
-
 def judged_at(row, corner):
     return corner in row.get("corners", [corner])
 
@@ -209,7 +195,7 @@ def misses(record, bench, rows):
         run = find(record, bench, corner)
         for row in rows:
             value = run["figures"].get(figure_name(row))
-            if judged_at(row, corner) and (value is None or not holds(row, value)):
+            if judged_at(row, corner) and (value is None or judge(value, row) == "missed"):
                 found.append((row, run, value))
     return found
 
@@ -249,7 +235,7 @@ def cell(run, row):
         return f"no figure (exit {run['code']})"
     if not judged_at(row, run["corner"]):
         return f"{value:.4g}"
-    return f"{value:.4g} {'met' if holds(row, value) else 'missed'}"
+    return f"{value:.4g} {judge(value, row)}"
 
 
 def code(run):
@@ -261,7 +247,7 @@ def miss_words(row, run, value):
     if value is None:
         return f"{row['name']} has no figure at {run['corner']} (exit {run['code']})"
     return (f"{row['name']} no longer holds at {run['corner']}, where {figure_name(row)} is {value:.4g} "
-            f"against {bound(row)}")
+            f"against {limit_text(row)}")
 
 
 def verdict(record, bench, rows):
@@ -273,7 +259,7 @@ def verdict(record, bench, rows):
     if best:
         _, row, run, value = best
         text += (f" The figure nearest its limit is {figure_name(row)} at {run['corner']}, {value:.4g} dB "
-                 f"against {bound(row)}.")
+                 f"against {limit_text(row)}.")
     return text
 
 
@@ -328,7 +314,7 @@ def section(record, rows):
 
     header = ["corner", "trim code"]
     for row in rows:
-        header.append(f"{figure_name(row)} ({bound(row)}{', tt only' if 'corners' in row else ''})")
+        header.append(f"{figure_name(row)} ({limit_text(row)}{', tt only' if 'corners' in row else ''})")
     header.append("run")
     for bench in CASES:
         lines = []
