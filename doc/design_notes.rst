@@ -1075,6 +1075,20 @@ Whole CI with the enable
    599 s of CPU time under the same load. The two-core figure was not
    measured again.
 
+Whole CI with the ESD diodes
+   The diodes add no bench. ``make test`` now runs ``make pex`` (about 8 s
+   of CPU time, a Magic extraction through ``signoff extract``) and
+   ``make lef`` (about 1 s), and each of the four faults of
+   signoff/legwin.toml builds with ``make pex``, so the extraction runs five
+   more times. ``.ci/run`` on a clean clone with an empty HOME took 833 s of
+   wall time and 4,067 s (67.8 minutes) of CPU time on 8 cores, while one
+   other simulation shared the machine. It passed 288 tests, ended SIGNOFF
+   PASS on both configurations (31 of 31 rows and 4 of 4 faults of the whole
+   amplifier; 2 of 2 rows, 1 of 1 fault and the LEF check of the drawn core)
+   and printed an empty signoff/pending. That leaves about 110 CPU-minutes
+   of the 180 budgeted for CI with the benches of the low-gain mode still to
+   come.
+
 Failures and fixes
 ------------------
 
