@@ -1344,3 +1344,10 @@ Magic and the kit's ESD diodes
    Magic on it against the schematic without the diodes, and puts the four
    diode lines back. The fault builds of signoff/legwin.toml run
    ``make pex``, so each faulted copy is extracted again.
+
+Block runs without the diode library
+   With the ESD diodes in the core, ``scripts/run_block.py tt
+   benches/blocks/amplifier.sp`` stopped with "unknown subckt diodevss_2kv",
+   because the corner library it writes named the kit's MOS, resistor and
+   capacitor sections only. It now names the diode section of the corner's
+   process too, and the amplifier block run at tt finishes.

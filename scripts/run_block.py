@@ -45,6 +45,7 @@ def corner_lib(name):
         f".lib cornerMOSlv.lib mos_{process}",
         f".lib cornerRES.lib res_{passives}",
         f".lib cornerCAP.lib cap_{passives}",
+        f".lib cornerDIO.lib dio_{process}",
         f".param vdd={vdd} corner_number={number}",
         f".temp {temp}",
         f".options temp={temp}",
