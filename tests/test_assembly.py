@@ -6,6 +6,8 @@ import subprocess
 
 import pytest
 
+from rst_tables import table_rows
+
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "assembly.py"
 spec = importlib.util.spec_from_file_location("assembly", SCRIPT)
 assembly = importlib.util.module_from_spec(spec)
@@ -91,17 +93,6 @@ def record(changes=()):
         else:
             run["figures"][name] = figure
     return {"date": "2026-01-01", "runs": runs}
-
-
-def table_rows(text, title):
-    block = text.split(f".. list-table:: {title}")[1].split(".. list-table::")[0]
-    rows = []
-    for line in block.splitlines():
-        if line.startswith("   * - "):
-            rows.append([line[7:]])
-        elif line.startswith("     - "):
-            rows[-1].append(line[7:])
-    return rows
 
 
 def cell(text, title, corner, figure):

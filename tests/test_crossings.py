@@ -4,6 +4,8 @@ import pathlib
 
 import pytest
 
+from rst_tables import table_rows
+
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "crossings.py"
 spec = importlib.util.spec_from_file_location("crossings", SCRIPT)
 crossings = importlib.util.module_from_spec(spec)
@@ -79,17 +81,6 @@ def run(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps(REPORT))
     (tmp_path / "crossings.toml").write_text(CONFIG)
     return tmp_path
-
-
-def table_rows(text, title):
-    block = text.split(f".. list-table:: {title}")[1].split(".. list-table::")[0]
-    rows = []
-    for line in block.splitlines():
-        if line.startswith("   * - "):
-            rows.append([line[7:]])
-        elif line.startswith("     - "):
-            rows[-1].append(line[7:])
-    return rows
 
 
 def test_met_missed_and_failed(run):

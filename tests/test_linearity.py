@@ -7,6 +7,8 @@ import pytest
 
 from reducers.table import ReducerError
 
+from rst_tables import table_rows
+
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "linearity.py"
 spec = importlib.util.spec_from_file_location("linearity", SCRIPT)
 linearity = importlib.util.module_from_spec(spec)
@@ -79,17 +81,6 @@ def record_with(steps, p1db):
     return {"diodes": {"2g44": steps, "5g25": "diodes.dat: no such file"},
             "values": {f"singletone_2g44.p1db_2g44_dbm at {linearity.HOT}": p1db,
                        f"singletone_2g44.trim_code at {linearity.HOT}": 6.0}}
-
-
-def table_rows(text):
-    rows, current = [], None
-    for line in text.splitlines():
-        if line.startswith("   * - "):
-            current = [line[7:]]
-            rows.append(current)
-        elif line.startswith("     - ") and current is not None:
-            current.append(line[7:])
-    return rows
 
 
 @pytest.mark.parametrize("p1db, shown", [(-9.5, "-8"), (-10.0, "-10"), (-11.9, "-10")])
