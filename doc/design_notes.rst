@@ -1085,9 +1085,12 @@ Whole CI with the ESD diodes
    other simulation shared the machine. It passed 288 tests, ended SIGNOFF
    PASS on both configurations (31 of 31 rows and 4 of 4 faults of the whole
    amplifier; 2 of 2 rows, 1 of 1 fault and the LEF check of the drawn core)
-   and printed an empty signoff/pending. That leaves about 110 CPU-minutes
-   of the 180 budgeted for CI with the benches of the low-gain mode still to
-   come.
+   and printed an empty signoff/pending. A second run on a clean clone, with
+   the shared test table reader and no other simulation on the machine,
+   passed the same way in 827 s of wall time with 4,593 s (76.6 minutes) of
+   CPU time, so the CPU time of one run varies by about a tenth with the
+   load. That leaves about 100 CPU-minutes of the 180 budgeted for CI with
+   the benches of the low-gain mode still to come.
 
 Failures and fixes
 ------------------
