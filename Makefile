@@ -3,12 +3,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise function startup startup_slow startup_held enable isolation model
 TYPICAL := build/signoff/legwin.sim.typical
 
-.PHONY: all typical test pytest gds pex lef rules signoff trim finger crossings linearity enable_records assembly plot png views datasheet cases clean
+.PHONY: all typical test pytest gds layout pex lef rules signoff trim finger crossings linearity enable_records assembly plot png views datasheet cases clean
 
 all: typical
 
 # typical benches side by side, then the table that signoff writes for the run
-typical: build pex
+typical: build gds
 	signoff sim signoff/legwin.toml $(BENCHES) --corner tt --samples 0 --out $(TYPICAL) > build/typical.log 2>&1 \
 	  || { tail -n 20 build/typical.log; exit 1; }
 	@codes=$$(grep -h '^trim_code = ' $(TYPICAL)/spec/*/tt/run.log $(TYPICAL)/spec/model/tt/command.log | sort -u); \
@@ -16,7 +16,7 @@ typical: build pex
 	  echo; echo "Extracted core at tt, $$codes, signoff sim of $(BENCHES)"; echo; \
 	  cat $(TYPICAL)/spec/table.md
 
-test: pytest pex lef rules signoff
+test: pytest gds lef rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -24,17 +24,20 @@ pytest:
 # the drawn core from its layout scripts, rebuilt every time
 # Every KLayout run gets a temporary folder of its own, because the kit's PCell loader
 # writes fixed file names there and deletes them, and signoff builds fault copies side by side.
-gds:
+# the extracted netlist comes with the gds, so that every fault copy that make gds builds is extracted again
+gds: layout pex
+
+layout:
 	mkdir -p build/gds build/tmp/gds
 	TMPDIR=$(abspath build/tmp/gds) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/legwin_core.py -rd output=build/gds/legwin_core.gds
 
 # the extracted netlist that the sign-off simulates, build/pex/legwin_core.spice: Magic cannot
 # extract the kit's ESD diodes, so it extracts the core with them cut to metal and they are put back
-pex: gds
+pex: layout
 	$(PYTHON) scripts/extract_esd.py build/gds/legwin_core.gds spice/legwin_core.spice legwin_core build/pex/legwin_core.spice
 
 # the core's LEF abstract, build/lef/legwin_core.lef, from the drawn core
-lef: gds
+lef: layout
 	$(PYTHON) scripts/lef.py build/gds/legwin_core.gds legwin_core build/lef/legwin_core.lef
 
 # own LU.b and wide-line spacing measures on the drawn core
@@ -48,7 +51,7 @@ signoff:
 	done; exit $$status
 
 # rewrites spice/trim.spice from a sweep of the eight codes at each corner
-trim: pex
+trim: gds
 	$(PYTHON) scripts/make_trim.py $(TRIM_FLAGS)
 
 # finger-by-finger form of the schematic in build/finger
@@ -56,22 +59,22 @@ finger:
 	$(PYTHON) scripts/finger_form.py build/finger
 
 # crossings outside CI, recorded in doc/crossings.rst
-crossings: build pex
+crossings: build gds
 	$(PYTHON) scripts/crossings.py
 
 # transistor two-tones and compression outside CI, recorded in doc/crossings.rst,
 # then the cpu time of one transistor and one model two-tone
-linearity: build pex
+linearity: build gds
 	$(PYTHON) scripts/linearity.py $(LINEARITY_FLAGS)
 	$(PYTHON) scripts/twotone_cpu.py
 
 # sleep current at ff, 1.32 V, 85 C with code 7, en held low over a 1 ms supply ramp, and the gain
 # through a wake-up, outside CI, recorded in doc/crossings.rst
-enable_records: build pex
+enable_records: build gds
 	$(PYTHON) scripts/enable_records.py
 
 # s11 and s21 at the locked corners with bond wires to the pads, outside CI, recorded in doc/crossings.rst
-assembly: build pex
+assembly: build gds
 	$(PYTHON) scripts/assembly.py > build/assembly.log 2>&1 || { tail -n 20 build/assembly.log; exit 1; }
 	@tail -n 1 build/assembly.log
 
@@ -80,12 +83,12 @@ plot:
 	$(PYTHON) scripts/plot_sparam.py build/signoff/legwin/spec/sparam doc/sparam.png
 
 # doc/legwin_core.png from the drawn core
-png: gds
+png: layout
 	mkdir -p build/tmp/png
 	TMPDIR=$(abspath build/tmp/png) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/legwin_core.gds -rd png=doc/legwin_core.png
 
 # touchstone views of the extracted core at each corner, build/legwin_CORNER.s2p
-views: build pex
+views: build gds
 	$(PYTHON) scripts/views.py
 
 # datasheet rows and curves from the last signoff run

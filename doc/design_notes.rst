@@ -1076,11 +1076,10 @@ Whole CI with the enable
    measured again.
 
 Whole CI with the ESD diodes
-   The diodes add no bench. ``make test`` now runs ``make pex`` (about 8 s
-   of CPU time, a Magic extraction through ``signoff extract``) and
-   ``make lef`` (about 1 s), and each of the four faults of
-   signoff/legwin.toml builds with ``make pex``, so the extraction runs five
-   more times. ``.ci/run`` on a clean clone with an empty HOME took 833 s of
+   The diodes add no bench. ``make gds`` now runs ``make pex`` too (about
+   8 s of CPU time, a Magic extraction through ``signoff extract``), and
+   ``make test`` runs ``make lef`` (about 1 s). Every fault builds with
+   ``make gds``, so the extraction runs six more times. ``.ci/run`` on a clean clone with an empty HOME took 833 s of
    wall time and 4,067 s (67.8 minutes) of CPU time on 8 cores, while one
    other simulation shared the machine. It passed 288 tests, ended SIGNOFF
    PASS on both configurations (31 of 31 rows and 4 of 4 faults of the whole
@@ -1345,8 +1344,8 @@ Magic and the kit's ESD diodes
    configurations name as extracted: scripts/extract_esd.py cuts each diode
    cell of a copy of the GDS down to its metal, has ``signoff extract`` run
    Magic on it against the schematic without the diodes, and puts the four
-   diode lines back. The fault builds of signoff/legwin.toml run
-   ``make pex``, so each faulted copy is extracted again.
+   diode lines back. ``make gds`` runs ``make pex`` after the layout
+   script, so each fault copy that it builds is extracted again.
 
 Block runs without the diode library
    With the ESD diodes in the core, ``scripts/run_block.py tt

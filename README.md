@@ -81,14 +81,15 @@ model bench fits at each corner to the extracted core through its ports and
 then simulates. The transistor two-tone of `make linearity`, on the same
 extracted core, lies 0.10 to 0.22 dB above the model's IIP3 in seven of the
 eight bands and corners and 0.04 dB below it at 5.25 GHz at slow_hot. At the
-output P1dB at ff, 1.08 V and 85 C no ESD diode conducts more than 0.002 uA.
+output P1dB at ff, 1.08 V and 85 C (code 5, extracted) no ESD diode conducts
+more than 0.002 uA.
 The records outside CI are in
 doc/crossings.rst: the crossings of supply, temperature and process outside
 the four corners (made on the core before the enable), the enable records of
 `make enable_records` (made on the present core), the transistor linearity of
-`make linearity` and the bond wire assemblies of `make assembly`. Every row
-holds at every corner with a bond wire of 0.5 nH or 1 nH in series with each
-RF pad (with 1 nH, S11 in the 5.2 GHz band at fast_cold is −7.12 dB), and a
+`make linearity` and the bond wire assemblies of `make assembly`. In that
+record (extracted core, codes 3, 1, 1 and 5) every row holds at every corner
+with a bond wire of 0.5 nH or 1 nH in series with each RF pad (with 1 nH, S11 in the 5.2 GHz band at fast_cold is −7.12 dB), and a
 1.8 pF series capacitor on the board at the input widens that to −8.72 dB.
 The datasheet, doc/datasheet.rst, gives every row at each corner, the
 curves, the trim codes, power over the supply and temperature range, the
@@ -143,7 +144,7 @@ and then keeps it over the whole supply and temperature range.
 
     make          # the nine benches at tt side by side, then signoff's table of them
     make test     # reducer and rule tests, the drawn core, its extraction, LEF and rule measures, then signoff run on every configuration
-    make gds      # build/gds/legwin_core.gds from the layout scripts
+    make gds      # build/gds/legwin_core.gds from the layout scripts, and make pex
     make pex      # build/pex/legwin_core.spice, the extracted core with its ESD diodes, which the sign-off simulates
     make lef      # build/lef/legwin_core.lef, the core's LEF abstract
     make rules    # own LU.b and wide-line spacing measures on the drawn core
