@@ -1087,9 +1087,12 @@ Whole CI with the ESD diodes
    and printed an empty signoff/pending. A second run on a clean clone, with
    the shared test table reader and no other simulation on the machine,
    passed the same way in 827 s of wall time with 4,593 s (76.6 minutes) of
-   CPU time, so the CPU time of one run varies by about a tenth with the
-   load. That leaves about 100 CPU-minutes of the 180 budgeted for CI with
-   the benches of the low-gain mode still to come.
+   CPU time, so the CPU time of one run varies by about a tenth. With the
+   extraction moved into ``make gds`` a third clean-clone run on the quiet
+   machine passed the same way in 730 s with 3,939 s (65.7 minutes) of CPU
+   time. That leaves about 100 CPU-minutes of the 180 budgeted for CI with
+   the benches of the low-gain mode still to come. The two-core time was
+   not measured again.
 
 Failures and fixes
 ------------------

@@ -168,7 +168,7 @@ time on 8 cores, with other simulations sharing the machine.
 `.ci/run` installs the Python requirements, runs `make test` and prints
 `signoff/pending`, its wall time and its CPU time (user and system time of
 itself and its children). On a clean clone with an empty HOME it took
-827 s of wall time and 4,593 s of CPU time on 8 cores, with no other
+730 s of wall time and 3,939 s of CPU time on 8 cores, with no other
 simulation on the machine. Before the enable benches it took
 1,753 s with 3,151 s of CPU time on two cores (`taskset -c 0,1`), which was
 not measured again.
