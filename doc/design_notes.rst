@@ -466,7 +466,9 @@ four corners. Against the three-step model of the table above they lie 0.10
 to 0.20 dB above it in seven of the eight bands and corners, and 0.03 dB
 below it at 5.25 GHz at slow_hot (-11.08 against -11.05 dBm). The model
 overstates IIP3 by no more than that 0.03 dB, and stage 1 has no cubic of
-its own.
+its own. With the ESD diodes drawn (codes 3, 1, 1 and 5) the transistors lie
+0.10 to 0.22 dB above the model in seven bands and corners and 0.04 dB below
+it at 5.25 GHz at slow_hot (-11.19 against -11.15 dBm).
 
 Stage 2 fault
 -------------
@@ -1101,6 +1103,25 @@ Whole CI with the enable
    599 s of CPU time under the same load. The two-core figure was not
    measured again.
 
+Whole CI with the ESD diodes
+   The diodes add no bench. ``make gds`` now runs ``make pex`` too (about
+   8 s of CPU time, a Magic extraction through ``signoff extract``), and
+   ``make test`` runs ``make lef`` (about 1 s). Every fault builds with
+   ``make gds``, so the extraction runs six more times. ``.ci/run`` on a clean clone with an empty HOME took 833 s of
+   wall time and 4,067 s (67.8 minutes) of CPU time on 8 cores, while one
+   other simulation shared the machine. It passed 288 tests, ended SIGNOFF
+   PASS on both configurations (31 of 31 rows and 4 of 4 faults of the whole
+   amplifier; 2 of 2 rows, 1 of 1 fault and the LEF check of the drawn core)
+   and printed an empty signoff/pending. A second run on a clean clone, with
+   the shared test table reader and no other simulation on the machine,
+   passed the same way in 827 s of wall time with 4,593 s (76.6 minutes) of
+   CPU time, so the CPU time of one run varies by about a tenth. With the
+   extraction moved into ``make gds`` a third clean-clone run on the quiet
+   machine passed the same way in 730 s with 3,939 s (65.7 minutes) of CPU
+   time. That leaves about 100 CPU-minutes of the 180 budgeted for CI with
+   the benches of the low-gain mode still to come. The two-core time was
+   not measured again.
+
 Failures and fixes
 ------------------
 
@@ -1354,8 +1375,15 @@ Magic and the kit's ESD diodes
    configurations name as extracted: scripts/extract_esd.py cuts each diode
    cell of a copy of the GDS down to its metal, has ``signoff extract`` run
    Magic on it against the schematic without the diodes, and puts the four
-   diode lines back. The fault builds of signoff/legwin.toml run
-   ``make pex``, so each faulted copy is extracted again.
+   diode lines back. ``make gds`` runs ``make pex`` after the layout
+   script, so each fault copy that it builds is extracted again.
+
+Block runs without the diode library
+   With the ESD diodes in the core, ``scripts/run_block.py tt
+   benches/blocks/amplifier.sp`` stopped with "unknown subckt diodevss_2kv",
+   because the corner library it writes named the kit's MOS, resistor and
+   capacitor sections only. It now names the diode section of the corner's
+   process too, and the amplifier block run at tt finishes.
 
 High-gain loss of the first drawn low-gain block
    With the low-gain block drawn in a row above the vdd bus, the extracted
