@@ -54,6 +54,7 @@ class Block:
     def __init__(self, core, module):
         self.core = core
         self.cell, self.drawn = module.draw(core.layout())
+        self.inner = getattr(module, "INNER", ())
 
     def place(self, x, y, mirror=False):
         """Place the block's lower left corner at (x, y), mirrored top to bottom if asked."""
@@ -66,7 +67,7 @@ class Block:
         self.pins = {}
         for name, (metal, pin) in self.drawn.items():
             pin = pin.transformed(trans)
-            if min(gaps(pin, self.box).values()) > 1e-3:
+            if name not in self.inner and min(gaps(pin, self.box).values()) > 1e-3:
                 raise ValueError(f"{self.cell.name}: pin {name} at {pin} is not on the edge of {self.box}")
             self.pins[name] = (metal, pin)
 
@@ -167,7 +168,7 @@ def draw(layout):
     bank.place(ccout.plate.right + GAP, ceiling - bank.cell.dbbox().height())
     right = bank.box.right
 
-    # low-gain row above the vdd bus, from the gate1 riser to the in2 riser
+    # low-gain row above the vdd bus, from stage 1's left edge to the bank riser
     shunts = Block(core, low_gain)
     shunts.place(first.box.left, ceiling + 2.0)
     top = shunts.box.top
@@ -314,14 +315,23 @@ def draw(layout):
     metal, pin = ref.pins["vss"]
     escape(core, metal, pin, ref.box, vss_bus.bottom + 1.0)
 
-    # low-gain row: gate1 and in2 across to their shunts on TopMetal2
+    # low-gain row: gate1 across on TopMetal1, in2 down from its riser inside the row
+    gap = box(shunts.box.left + low_gain.RISER_GAP[0], shunts.box.bottom,
+              shunts.box.left + low_gain.RISER_GAP[1], shunts.box.top)
+    for name in ("in2", "gate2"):
+        if risers[name].left < gap.left or risers[name].right > gap.right:
+            raise ValueError(f"the {name} riser at {risers[name]} leaves the low-gain row's gap {gap}")
     pin = shunts.pin("gate1")
-    fill(core, ["TopMetal2"], box(risers["gate1"].left, pin.bottom, pin.right, pin.top))
+    riser = risers["gate1"]
+    fill(core, ["TopMetal1"], box(riser.left, pin.bottom, pin.right, pin.top))
+    stack(core, "TopMetal1", "TopMetal2", box(riser.left, pin.bottom, riser.right, pin.top))
     pin = shunts.pin("in2")
-    if risers["in2"].left - pin.right < 2.0 - 1e-6:
-        raise ValueError(f"the low-gain row reaches {pin.right} um, too near the in2 riser")
-    fill(core, ["TopMetal2"], box(pin.left, pin.bottom, risers["in2"].right, pin.top))
-    # vss up the gaps left of stage 1 and stage 2, under the vdd bus on Metal1, to both ends of the row's rail
+    riser = risers["in2"]
+    if riser.left < pin.left or riser.right > pin.right:
+        raise ValueError(f"the in2 riser at {riser} misses the low-gain row's in2 pin {pin}")
+    stack(core, "TopMetal1", "TopMetal2", box(riser.left, pin.bottom, riser.right, pin.top))
+
+    # vss up the gaps left of stage 1 and stage 2, under the vdd bus on Metal1, into the row's rail
     rail = shunts.pin("vss")
     for left, right_edge in ((ccin.plate.right + 1.0, first.box.left - 7.0),
                              (ccmid.plate.right + 1.0, second.box.left - 4.0)):
@@ -332,23 +342,25 @@ def draw(layout):
         if left < rail.left:
             fill(core, ["Metal1", "Metal2"], box(left, rail.bottom, rail.left + 1.0, rail.top))
             stack(core, "Metal1", "Metal2", box(left, rail.bottom, rail.left - 0.5, rail.top))
-        else:
-            fill(core, ["Metal1", "Metal2"], box(rail.right - 1.0, rail.bottom, right_edge, rail.top))
-            stack(core, "Metal1", "Metal2", box(rail.right + 0.5, rail.bottom, right_edge, rail.top))
+        elif right_edge > rail.right:
+            raise ValueError(f"the vss column at {left} um leaves the low-gain row's rail")
     pin = shunts.pin("vdd")
     fill(core, ["Metal3"], box(pin.left, vdd_bus.top - 1.0, pin.right, pin.top))
-    # low_gain in from the right edge like en, en_b from the bank's riser down the gap left of the bank
-    pin = shunts.pin("low_gain")
-    fill(core, ["Metal2"], box(pin.left, pin.bottom, right, pin.top))
-    labels["low_gain"] = ("Metal2", pya.DPoint(right - 1.0, pin.center().y))
+
+    # low_gain in from the right edge like en, en_b from the bank's riser up the gap left of the bank
+    metal, pin = shunts.pins["low_gain"]
+    fill(core, [metal], box(pin.left, pin.bottom, right, pin.top))
+    labels["low_gain"] = (metal, pya.DPoint(right - 1.0, pin.center().y))
     pin = shunts.pin("en_b")
+    if pin.left < ccout.plate.right + 1.0 or pin.right > bank.box.left - 1.0:
+        raise ValueError(f"the low-gain row's en_b pin at {pin} is not between ccout and the bank")
     riser = bank.pin("en_b")
-    column = ccout.plate.right + 7.0
     join = bank.box.bottom - 6.0
-    fill(core, ["Metal4"], box(pin.left, pin.bottom, column + 0.6, pin.top))
-    stack(core, "Metal3", "Metal4", box(column, pin.bottom, column + 0.6, pin.top))
-    fill(core, ["Metal3"], box(column, join, column + 0.6, pin.top))
-    fill(core, ["Metal3"], box(column, join, riser.right, join + 0.6))
+    turn = box(pin.left, shunts.box.bottom - 1.0, pin.right, shunts.box.bottom - 0.3)
+    fill(core, ["Metal3"], box(pin.left, join, pin.right, turn.top))
+    stack(core, "Metal3", "Metal4", turn)
+    fill(core, ["Metal4"], box(pin.left, turn.bottom, pin.right, pin.top))
+    fill(core, ["Metal3"], box(pin.left, join, riser.right, join + 0.6))
 
     # decoupling: top plates down to the vdd bus, bottom plates joined to the damping resistor
     for index, cap in enumerate(decaps):

@@ -6,8 +6,8 @@ xcore rfin rfout in1 gate1 out1 in2 gate2 out2 bank trim2 trim1 trim0 en low_gai
 
 * gate peaking, Q = 10 at each gate resonance
 * 5.65 and 8.6 GHz with the loaded gate capacitance of the extracted devices, above the high band
-* l3 is tuned with the off gate shunt on gate1, about 12 fF
-xl3 in1 gate1 lumped_inductor l=3.7n fq=5.65g
+* l3 is tuned on the extracted core with the off gate shunt on gate1, about 75 fF with its capacitor's plates
+xl3 in1 gate1 lumped_inductor l=3.4n fq=5.65g
 xl4 in2 gate2 lumped_inductor l=1.5n fq=8.6g
 
 * dual-band output network, Q = 10 at f1 and f3
