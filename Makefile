@@ -93,7 +93,7 @@ views: build gds
 
 # datasheet rows and curves from the last signoff run
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py build/signoff/legwin/spec doc/datasheet_rows.rst
+	$(PYTHON) scripts/datasheet_tables.py build/signoff/legwin/spec doc/datasheet_rows.rst doc/datasheet_modes.rst
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/legwin/spec --out doc
 
 # the reader's ngspice layout cases, first rows of each file

@@ -592,28 +592,31 @@ reference. en enters on Metal2 at the core's right edge, and en_b runs on
 Metal3 from the reference up to the bank's pull-up switch, which has an
 NWell and an ntap of its own.
 
-The low-gain block (layout/low_gain.py) is a row of its own above the vdd
-bus, 154.0 by 85.2 um, from the gate1 riser to the in2 riser (x 118.2 to
-272.2 um, y 169.4 to 254.6 um). The gate shunt's 44.7 um capacitor sits at
-its left end over the 20 um low_gain decoupling capacitor, and the load
-shunt's 73 um capacitor at its right end. Each shunt rppd is turned a
-quarter so that its heads face left and right: one head on a 3 um stack from
-Metal1 to TopMetal2 on the block's edge, which a TopMetal2 strap as tall as
-the resistor is wide (8 and 20 um) joins to the riser, the other on a
-TopMetal1 strap onto the capacitor's top plate. Both switches lie in a strip
-along the row's bottom edge: the load switch under its capacitor, its drain
-straight up into the bottom plate on Metal5, and the gate switch right of
-the decoupling capacitor, its drain on a 3 um Metal5 riser up into the gate
-capacitor's bottom plate. The two 20 kohm drain bias rppd stand upright in
-the gap between the capacitors, their upper heads stacked into the bottom
-plates, and the low_gain inverter sits below the gate shunt's capacitor,
-right of the decoupling capacitor. A vss rail runs along the row's bottom
-edge and reaches the vss bus on Metal1 and Metal2 through the gaps left of
-stage 1 and stage 2, crossing the vdd bus on Metal1. low_gain enters on
-Metal2 at the core's right edge like en, and en_b leaves the bank's riser on
-Metal3 up the gap left of the bank and runs along the row on Metal4. The row
-sets the core's height: the core measures 573.1 by 254.6 um (145,921 um2),
-87.2 um taller than without the low-gain block.
+The low-gain block (layout/low_gain.py) is a strip row of its own above the
+vdd bus, 371.2 by 29.7 um, from stage 1's left edge to short of the bank's
+riser (x 118.2 to 489.4 um, y 169.4 to 199.1 um). Its capacitors are long
+strips so that the row stays low: the gate shunt's 150 by 13.3 um capacitor
+lies over a 12.8 um device strip on the left part, and the load shunt's 200
+by 26.6 um capacitor fills the right part. The in2 and gate2 risers cross the
+row in a 15.5 um gap between the two parts, where the block draws nothing on
+TopMetal2, and each riser drops onto its TopMetal1 link with a TopVia2 stack
+(gate1 at the row's left edge, in2 inside the gap, under the in2 riser). The
+in2 link passes under the gate2 riser to the load capacitor's top plate.
+Along the device strip, from the left: the 50 by 8 um low_gain decoupling
+capacitor over the vss rail, the gate shunt (rgate on the rail, mgate above
+it with its sources on rgate's upper head, its drains on a Metal2 bar and a
+Metal5 riser up into the gate capacitor's bottom plate), rbgate, the
+low_gain inverter, rbload and the load shunt, whose drain runs on Metal5
+through the gap into the load capacitor's bottom plate. The two 20 kohm bias
+resistors are rhigh, 6.65 um long, standing between the low_gain_b line and
+the drain bars. The vss rail runs along the strip's bottom edge and reaches
+the vss bus on Metal1 and Metal2 through the gaps left of stage 1 and stage
+2, crossing the vdd bus on Metal1. The inverter takes vdd from the bus below
+on Metal3. low_gain (Metal3) and en_b (Metal4) run along the strip, drop
+through the gap and continue along the load part's bottom edge below its
+capacitor: low_gain to the core's right edge, en_b down the gap between
+CCout and the bank to the bank's riser. The core measures 573.1 by 199.1 um
+(114,112 um2), 31.7 um taller than without the low-gain block.
 
 .. figure:: legwin_core.png
 
@@ -636,10 +639,9 @@ sets the core's height: the core measures 573.1 by 254.6 um (145,921 um2),
      - the seven unit cmim in one row, D 2 1 2 0 2 1 2 D, with a dummy unit
        on vss at each end. Each 98 um pull-up is two 49 um rppd in series.
    * - low gain
-     - each switch has a tie strip under its sources and the inverter's
-       NMOS a tie of its own; the two bias rppd share a tie strip between
-       them, and rload and rgate each have a tie below, on a Metal1 drop to
-       the rail. The two PMOS share one NWell with an ntap on vdd.
+     - each switch has a ptap just past the end of its source resistor, on a
+       Metal1 drop to the rail, and the inverter's NMOS a tie of its own.
+       The two PMOS share one NWell with an ntap on vdd.
    * - every block
      - ptap strips keep every N+ area within 20 um of a tie (LU.b), each
        rppd has a tie beside it and every NWell has an ntap on vdd.
@@ -1404,3 +1406,45 @@ High-gain loss of the first drawn low-gain block
    own parasitics (the MIM bottom plates, the wide rppd heads and the
    switches) cost about 0.9 and 0.5 dB there and the longer routes the rest.
    This cut is not kept as it stands.
+
+Off shunts in series with their resistors
+   In the first cut each shunt ran resistor, capacitor, switch from its node
+   to vss, so the bottom plate and the switch drain hung behind the resistor
+   and loaded the node with loss. Each shunt now runs capacitor, switch,
+   resistor, and the resistor is left in series with the small drain to
+   source capacitance only. On the finger-by-finger form (sparam at
+   slow_cold, code 1, no samples) S21 at 5.25 GHz reads 14.16 dB with the
+   first order, 14.19 dB with the new one, 14.31 dB with the load switch cut
+   from 80 to 48 um and rload widened to 11 ohm, and 14.40 dB with no shunt
+   at all. The block was redrawn as a strip row with the capacitors as long
+   strips (section Layout), 29.7 um tall in place of 85.2 um. Extracted, with
+   L3 still at 3.7 nH, S21 read 18.22 / 17.07 dB at tt (code 3) and 14.82 /
+   12.72 dB at slow_cold (code 1), and S11 in the 5.2 GHz band in low gain
+   -7.51 dB at tt and -7.53 dB at fast_cold (code 5). The extraction puts
+   90 fF of wiring on the load drain (60 fF of it the bottom plate to the
+   substrate) and 35 fF more on in2, mostly the top plate's edges. With the
+   load drain's wiring capacitors taken out of a copy of the netlist, S21 at
+   slow_cold read 15.11 / 13.29 dB, so that capacitance costs 0.4 / 0.6 dB.
+   It scales with the capacitor's area, and a smaller capacitor costs step
+   at 2.44 GHz and low-gain K (next note), so the 8 pF is kept.
+
+Gate peaking with the drawn gate shunt
+   The drawn gate shunt puts about 75 fF on gate1 in high gain (22 fF of
+   wiring, and the bottom plate and the switch through the 3 pF capacitor),
+   against the 12 fF of switch that L3's 3.7 nH was tuned with. The
+   extracted runs at tt (code 3) gave, for L3 of 3.7, 3.4 and 3.1 nH: S11 in
+   the 5.2 GHz band in low gain -7.51, -8.55 and -9.98 dB, in high gain
+   -13.69, -20.40 and -16.68 dB, and S21 18.22 / 17.07, 18.10 / 17.12 and
+   17.98 / 16.90 dB. L3 is 3.4 nH. With it NF at 2.44 GHz at slow_hot
+   (code 1) reads 4.22 dB against 4.21 dB before the mode.
+
+Load shunt and the low-gain K
+   A load shunt made of its switch alone (no rload) lowers the low-gain K at
+   fast_cold sharply as the switch widens. On the finger-by-finger form
+   (low_gain bench, code 5) K was 1.34 with a 26 um switch and 0.63 with a
+   34 um one, and 0.99 with a 48 um switch on a 9 ohm rload (with a 16 um
+   gate switch on a 20 ohm rgate), against 1.37 for the first cut. A 26 um switch alone gives only 10.96 dB of step
+   at 2.44 GHz at slow_hot (code 1), since the switch's resistance spreads
+   over the corners more than rppd's. The load shunt is a 48 um switch and
+   an 11 ohm rload (30 by 1 um), so that the shunt stays above about 20 ohm
+   at fast_cold: K 1.25 and step 12.41 dB on the form.

@@ -1,6 +1,7 @@
-"""Write the datasheet's row tables, doc/datasheet_rows.rst, from spec/values.csv and spec/table.md of a signoff run.
+"""Write the datasheet's row tables, doc/datasheet_rows.rst, from spec/values.csv and spec/table.md of a signoff run,
+and its gain modes table, doc/datasheet_modes.rst, from the benches' own figures in the same run.
 
-usage: scripts/datasheet_tables.py [RUN_FOLDER] [RST]
+usage: scripts/datasheet_tables.py [RUN_FOLDER] [RST] [MODES_RST]
 """
 
 import csv
@@ -263,9 +264,75 @@ def mismatch_table(corners, codes, rows):
     return list_table("Mismatch rows, worst sample", header, body, [10, 22, 8, 5, 7, 12, 8, 14, 8])
 
 
+# rows of the gain modes table: figure, unit, (bench, figure) in high gain, the same in low gain
+MODE_ROWS = [
+    ("S21 at 2.44 GHz", "dB", ("sparam", "s21_2g44_db"), ("low_gain", "low_s21_2g44_db")),
+    ("S21 at 5.25 GHz", "dB", ("sparam", "s21_5g25_db"), ("low_gain", "low_s21_5g25_db")),
+    ("gain step at 2.44 GHz", "dB", None, ("low_gain", "gain_step_2g44_db")),
+    ("gain step at 5.25 GHz", "dB", None, ("low_gain", "gain_step_5g25_db")),
+    ("worst S11, 2.40 to 2.48 GHz", "dB", ("sparam", "s11_low_max_db"), ("low_gain", "low_s11_low_max_db")),
+    ("worst S11, 5.15 to 5.35 GHz", "dB", ("sparam", "s11_high_max_db"), ("low_gain", "low_s11_high_max_db")),
+    ("NF at 2.44 GHz", "dB", ("noise", "nf_2g44_db"), ("low_gain_noise", "nf_2g44_db")),
+    ("NF at 5.25 GHz", "dB", ("noise", "nf_5g25_db"), ("low_gain_noise", "nf_5g25_db")),
+    ("least K, 0.1 to 15 GHz", "", ("sparam", "k_min"), ("low_gain", "low_k_min")),
+    ("largest \\|delta\\|, 0.1 to 15 GHz", "", ("sparam", "delta_max"), ("low_gain", "low_delta_max")),
+    ("input P1dB at 2.44 GHz, model", "dBm", ("model", "p1db_2g44_dbm"), None),
+    ("input P1dB at 5.25 GHz, model", "dBm", ("model", "p1db_5g25_dbm"), None),
+    ("gain at -30 less gain at -10 dBm, 2.44 GHz", "dB", None, ("low_gain_compression_2g44", "compression_2g44_db")),
+    ("gain at -30 less gain at -10 dBm, 5.25 GHz", "dB", None, ("low_gain_compression_5g25", "compression_5g25_db")),
+]
+POST_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def bench_figures(run, bench, corner):
+    """The figures that BENCH's reducer printed at CORNER, from its post.log."""
+    path = run / bench / corner / "post.log"
+    figures = {}
+    for number, line in enumerate(read(path).splitlines(), 1):
+        if not line.strip():
+            continue
+        match = POST_LINE.match(line.strip())
+        if not match:
+            raise DatasheetError(f"{path}: line {number}: unparsed '{line.strip()}'")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number}: '{match.group(2)}' is not a number") from None
+    return figures
+
+
+def modes_table(run, corners, codes):
+    """Both gain modes side by side at each corner, from the benches' own figures."""
+    cache = {}
+
+    def cell(source, corner, unit):
+        if source is None:
+            return ""
+        bench, name = source
+        if (bench, corner) not in cache:
+            cache[bench, corner] = bench_figures(run, bench, corner)
+        figures = cache[bench, corner]
+        if name not in figures:
+            raise DatasheetError(f"{run}/{bench}/{corner}/post.log has no {name}")
+        number = figures[name]
+        return show(number, f"{number:.3f}", unit)
+
+    header = ["figure", "unit"]
+    for corner in corners:
+        header += [f"{corner}, code {codes[corner]}, high", "low"]
+    body = []
+    for figure, unit, high, low in MODE_ROWS:
+        cells = [figure, unit]
+        for corner in corners:
+            cells += [cell(high, corner, unit), cell(low, corner, unit)]
+        body.append(cells)
+    return list_table("Both gain modes at each corner", header, body, [22, 5] + [6] * (2 * len(corners)))
+
+
 def main(argv):
     run = Path(argv[0]) if argv else DEFAULT_RUN
     output = Path(argv[1]) if len(argv) > 1 else Path("doc/datasheet_rows.rst")
+    modes_output = Path(argv[2]) if len(argv) > 2 else Path("doc/datasheet_modes.rst")
     try:
         summary, corners, rows = rows_of(run)
         codes = trim_codes(run, corners)
@@ -278,11 +345,13 @@ def main(argv):
         lines += corner_table(corners, codes, rows)
         lines.append("")
         lines += mismatch_table(corners, codes, rows)
+        modes = lines[:4] + modes_table(run, corners, codes)
     except DatasheetError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1
     output.write_text("\n".join(lines) + "\n")
-    print(f"wrote {output}")
+    modes_output.write_text("\n".join(modes) + "\n")
+    print(f"wrote {output} and {modes_output}")
     return 0
 
 
