@@ -31,8 +31,9 @@ constant-gm reference with a start-up circuit.
 
 The drawn core ``legwin_core`` contains both inverter stages, R1 and R2, the
 coupling, bias and decoupling capacitors, the reference with its enable
-inverter and sleep clamps, the C2 bank with its switches, and the kit's ESD
-diode pair on each RF pin. The inductors L1 to L4 and the pads are placed
+inverter and sleep clamps, the C2 bank with its switches, the low-gain mode's
+two switched shunts with their inverter, and the kit's ESD diode pair on
+each RF pin. The inductors L1 to L4 and the pads are placed
 outside it. The amplifier ``legwin`` is the
 core with the four inductors.
 
@@ -62,6 +63,10 @@ Ports
      - digital input
      - 1.2 V CMOS, high runs the amplifier and low puts it to sleep (section
        Enable). It must be driven to vdd or vss and has no pull resistor.
+   * - low_gain
+     - digital input
+     - 1.2 V CMOS, static, high selects the low-gain mode (section Gain
+       modes). It must be driven to vdd or vss and has no pull resistor.
    * - vdd
      - supply
      - 1.08 to 1.32 V, at most 1 nH and 0.5 ohm from the supply source.
@@ -76,16 +81,16 @@ Ports
    * - port
      - direction
      - connection
-   * - rfin, rfout, trim2, trim1, trim0, en, vdd, vss
+   * - rfin, rfout, trim2, trim1, trim0, en, low_gain, vdd, vss
      - as above
      - the pins of ``legwin``.
    * - in1
      - inductor terminal
-     - stage 1 input behind CCin, with R1 and CP1. L3 (4.0 nH) goes from in1 to
+     - stage 1 input behind CCin, with R1 and CP1. L3 (3.4 nH) goes from in1 to
        gate1.
    * - gate1
      - inductor terminal
-     - gates of M1.
+     - gates of M1, and the low-gain mode's gate shunt.
    * - out1
      - test access
      - stage 1 output, which drives CCmid inside the core. It is not connected
@@ -470,6 +475,49 @@ sleep current is 0.062, 0.0014, 0.169 and 0.033 uA and the wake-up takes
 the wake-up at tt (code 3), the gain is within 1 dB of its final 18.26 dB
 203.9 ns after en crosses vdd/2, before the wake-up figure of 276.7 ns.
 
+Gain modes
+----------
+
+low_gain is a static 1.2 V CMOS input. With it low the amplifier runs in
+its high-gain mode, as in every other section. With it high two switched
+shunts to vss cut stage 1's gain into in2 and leave stage 2, the output
+network, the bias and the trim code as they are: about 24 ohm at in2 (an
+8 pF MIM capacitor, a 48 um NMOS switch and an 11 ohm rppd in series) and
+about 66 ohm at gate1 behind L3 (3 pF, 26 um and 41 ohm), which damps gate
+1's peaking so that the input match holds. An sg13_lv inverter in the core
+makes low_gain_b, which holds each off switch's drain at vdd through
+20 kohm, so no DC current flows in either mode or in sleep. In sleep en_b
+opens the inverter's pull-up. low_gain may be changed at any time, with en
+high or low, and needs no sequence with the supply, en or trim[2:0].
+
+The table below is generated from the benches' own figures of the run of
+``signoff run signoff/legwin.toml`` that the section Results at each corner
+gives, on the extracted core, each corner with its trim code. The high-gain
+S21, S11, K and \|delta\| are from the sparam bench. The low_gain bench runs
+both modes on one netlist and gives the low-gain figures and the step, the
+difference of the two. NF is from .noise in each mode. The high-gain P1dB is
+the Verilog-A model's, and the low-gain compression is a short transistor
+single tone, the gain at -30 dBm less the gain at -10 dBm available.
+
+.. include:: datasheet_modes.rst
+
+Every low-gain row is met at every corner (section Results at each corner).
+The step is smallest at 2.44 GHz at slow_hot (11.41 dB against the 10 dB
+row), and low-gain S11 in the 5.2 GHz band is at worst -8.49 dB at
+fast_cold. A resistive step costs about as much noise figure as it takes
+gain, so the low-gain NF is 7.74 to 12.50 dB (row 14 dB). The radio selects
+low gain only when the signal stands well above sensitivity.
+
+The mode change is timed from low_gain crossing vdd/2 until in1, out1, in2
+and out2 stay within 10 mV of the running operating point in the new mode.
+Into low gain it takes 43.1, 53.9, 51.2 and 34.3 ns and back into high gain
+170.4, 141.1, 165.3 and 159.8 ns at tt, slow_cold, slow_hot and fast_cold
+(codes 3, 2, 2 and 5, row 1000 ns). The way back is the slower one, because
+each drain bias resistor recharges its 8 pF or 3 pF capacitor.
+
+The Verilog-A model covers the high-gain mode only. It has no low_gain
+port, and it is fitted with low_gain low.
+
 ESD protection
 --------------
 
@@ -567,13 +615,14 @@ settles where the leakage of its ESD diodes puts it.
 Area and layout
 ---------------
 
-The drawn core measures 573.1 by 254.6 um, 145,921 um²
+The drawn core measures 573.1 by 199.1 um, 114,112 um²
 (``legwin_core.area_um2`` of ``signoff run signoff/legwin_core.toml``, which
 ends SIGNOFF PASS with zero DRC errors, an LVS match of 81 devices and 16
 ports and the LEF abstract judged against the layout). The inductors and
-pads are not included. en enters on Metal2 at the right edge, beside the
-reference, and low_gain on Metal2 at the right edge of the low-gain row
-along the top.
+pads are not included. The low-gain block is a 29.7 um strip row along the
+top edge, and the in2 and gate2 risers cross it. en enters on Metal2 at the
+right edge, beside the reference, and low_gain on Metal3 at the right edge
+of the low-gain row.
 
 .. figure:: legwin_core.png
 

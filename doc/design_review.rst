@@ -372,3 +372,63 @@ review.
      - low
      - The subcircuit is named lumped_inductor.
      - ``signoff run signoff/legwin_core.toml`` prints no such note.
+
+Review of the low-gain plan
+---------------------------
+
+The plan for the low-gain mode was reviewed against the specification with
+ideal shunts on the schematic before the block was drawn. The covering
+figures are from ``signoff run signoff/legwin.toml`` on the extracted core
+with the drawn block, codes 3 (tt), 2 (slow_cold, slow_hot) and 5
+(fast_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With about 27 ohm at in2 and 80 ohm at in1 the step at 5.25 GHz was
+       only 5 to 6 dB. In2's load is mostly reactive there, and the lower
+       stage 1 gain cuts gate1's Miller capacitance, so gate1's peaking
+       rises and gives back 3.8 dB. The 4 pF coupling capacitor is 16 ohm
+       at 2.44 GHz, not small against 27 ohm.
+     - high
+     - The input shunt moves behind L3 to gate1 (about 66 ohm), where it
+       damps the peaking, and the load shunt is about 24 ohm at in2, each
+       with its capacitor's reactance counted (8 and 3 pF). L3 is retuned
+       to 3.4 nH with the drawn gate shunt off on gate1.
+     - The gain step rows at every corner: at worst 11.41 dB at 2.44 GHz
+       and 13.13 dB at 5.25 GHz (slow_hot), 12.57 / 14.38 dB at tt.
+   * - L2
+     - With the planned shunts at in1 a tt single tone lost 0.93 dB at
+       2.44 GHz and 2.28 dB at 5.25 GHz between -30 and -10 dBm, because
+       in2 and gate1 still swing past stage 2's and stage 1's compression.
+     - high
+     - Fixed by L1's placement: with gate1 damped, gate1 follows in1.
+     - The low-gain compression rows at every corner: at worst 0.69 dB at
+       2.44 GHz and 0.34 dB at 5.25 GHz (slow_hot).
+   * - L3
+     - With the input shunt's gate on low_gain_b the shunt is on in high
+       gain, and no S11 or S21 row catches it on the extracted core.
+     - medium
+     - The planted fault puts the gate shunt's switch gate on low_gain_b in
+       the schematic and the layout script (build = "make gds"), and the
+       gain step row catches it.
+     - The faults check of ``signoff run signoff/legwin.toml``: the faulted
+       core fails gain_step_high at every corner, with a step at 5.25 GHz of
+       -5.21 to -4.58 dB.
+   * - L4
+     - A shunt at gate1 injects its noise at the peaked gate, and a
+       resistive step costs about as much NF as it takes gain, so a 10 dB
+       low-gain NF row cannot be met (8.77 to 12.79 dB with ideal shunts).
+     - medium
+     - The row is NF at most 14 dB in low gain at every corner, because the
+       radio selects low gain only when the signal stands well above
+       sensitivity.
+     - The low-gain NF rows at every corner: at worst 9.63 dB at 2.44 GHz
+       and 12.50 dB at 5.25 GHz (slow_hot).

@@ -285,8 +285,9 @@ POST_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def bench_figures(run, bench, corner):
-    """The figures that BENCH's reducer printed at CORNER, from its post.log."""
-    path = run / bench / corner / "post.log"
+    """The figures that BENCH printed at CORNER: its reducer's post.log, or a command bench's command.log."""
+    folder = run / bench / corner
+    path = folder / "command.log" if (folder / "command.log").is_file() else folder / "post.log"
     figures = {}
     for number, line in enumerate(read(path).splitlines(), 1):
         if not line.strip():

@@ -28,7 +28,8 @@ def write_run(root, corners=("tt",), drop=None, garble=None):
             lines = [f"{name} = {value:.4f}" for name, value in figures.items() if name != drop]
             if bench == garble:
                 lines.append("gain_db 4.0")
-            (folder / "post.log").write_text("\n".join(lines) + "\n")
+            log = "command.log" if bench == "model" else "post.log"
+            (folder / log).write_text("\n".join(lines) + "\n")
     return root
 
 

@@ -39,32 +39,44 @@ Q = 10, 50 ohm ports behind 100 fF pads and a supply fed through 1 nH and
 configuration) on the core that `make gds` draws. Each column heads its corner
 with the trim code used there.
 
-| figure | limit | tt, code 3 | slow_cold, code 1 | slow_hot, code 1 | fast_cold, code 5 |
+| figure | limit | tt, code 3 | slow_cold, code 2 | slow_hot, code 2 | fast_cold, code 5 |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | ≥ 10 dB | 18.68 dB | 15.43 dB | 16.17 dB | 20.19 dB |
-| S21 at 5.25 GHz | ≥ 10 dB | 18.25 dB | 13.98 dB | 15.55 dB | 19.96 dB |
-| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −19.89 dB | −12.91 dB | −13.83 dB | −22.59 dB |
-| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −17.97 dB | −16.70 dB | −20.17 dB | −12.40 dB |
-| NF at 2.44 GHz | ≤ 5 dB | 3.43 dB | 3.31 dB | 4.21 dB | 2.74 dB |
-| NF at 5.25 GHz | ≤ 5.5 dB | 3.06 dB | 2.82 dB | 3.65 dB | 2.51 dB |
-| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 12.96 dB | | | |
-| K, 0.1 to 15 GHz, lowest | > 1 | 1.98 | 2.53 | 2.48 | 1.71 |
+| S21 at 2.44 GHz | ≥ 10 dB | 18.09 dB | 14.66 dB | 15.46 dB | 19.65 dB |
+| S21 at 5.25 GHz | ≥ 10 dB | 17.12 dB | 12.81 dB | 14.51 dB | 18.80 dB |
+| S11, 2.40 to 2.48 GHz | ≤ −7 dB | −16.36 dB | −10.94 dB | −11.82 dB | −21.24 dB |
+| S11, 5.15 to 5.35 GHz | ≤ −7 dB | −20.40 dB | −14.62 dB | −17.04 dB | −15.00 dB |
+| NF at 2.44 GHz | ≤ 5 dB | 3.43 dB | 3.34 dB | 4.22 dB | 2.73 dB |
+| NF at 5.25 GHz | ≤ 5.5 dB | 3.13 dB | 2.95 dB | 3.75 dB | 2.58 dB |
+| notch, S21 at 3.5 GHz under the 2.44 GHz gain | ≥ 10 dB at tt | 13.34 dB | | | |
+| K, 0.1 to 15 GHz, lowest | > 1 | 2.56 | 3.37 | 3.28 | 1.86 |
 | \|delta\|, 0.1 to 15 GHz, highest | < 1 | 0.845 | 0.812 | 0.813 | 0.864 |
-| two-tone transient, smaller band gain | ≥ 10 dB | 18.25 dB | 14.00 dB | 15.57 dB | 19.93 dB |
+| two-tone transient, smaller band gain | ≥ 10 dB | 17.08 dB | 12.78 dB | 14.50 dB | 18.73 dB |
 | power | ≤ 17 mW at tt | 13.60 mW | | | |
-| start-up settling, 100 ns ramp | ≤ 1000 ns | 167.0 ns | 223.2 ns | 230.4 ns | 105.1 ns |
-| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0004 mV, 0.0003% | 0.0003 mV, 0% | 0.0004 mV, 0% | 0.0005 mV, 0.0003% |
-| wake-up after 2.25 us of sleep, to the running .op | ≤ 1000 ns | 276.7 ns | 359.6 ns | 346.7 ns | 222.2 ns |
-| wake-up after 50 ns of sleep | ≤ 1000 ns | 258.4 ns | 326.9 ns | 314.8 ns | 207.6 ns |
-| sleep current, 2 us after en falls | ≤ 1 uA | 0.131 uA | 0.059 uA | 0.251 uA | 0.085 uA |
-| S21 at 2.44 GHz with en low | ≤ −20 dB | −27.41 dB | −28.09 dB | −28.23 dB | −26.58 dB |
-| S21 at 5.25 GHz with en low | ≤ −20 dB | −27.12 dB | −27.44 dB | −27.67 dB | −26.60 dB |
-| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −9.07 dBm | −8.61 dBm | −10.57 dBm | −7.18 dBm |
-| IIP3 at 5.25 GHz, tones 20 MHz apart, model | ≥ −14 dBm | −11.26 dBm | −12.00 dBm | −11.15 dBm | −11.46 dBm |
-| model S21 against the transistors, largest difference in both bands | ≤ 1 dB | 0.017 dB | 0.024 dB | 0.024 dB | 0.020 dB |
-| P1dB at 2.44 GHz, model, no limit | | −18.36 dBm | −17.90 dBm | −19.72 dBm | −16.57 dBm |
-| P1dB at 5.25 GHz, model, no limit | | −20.30 dBm | −20.87 dBm | −20.18 dBm | −20.44 dBm |
-| band gain balance, stretch | ≤ 2 dB at tt | 0.43 dB, met | | | |
+| start-up settling, 100 ns ramp | ≤ 1000 ns | 176.3 ns | 228.5 ns | 230.4 ns | 125.7 ns |
+| start-up end state against the running .op, largest of the three runs | ≤ 10 mV, ≤ 5% | 0.0004 mV, 0.0003% | 0.0005 mV, 0.0001% | 0.0004 mV, 0% | 0.0005 mV, 0.0003% |
+| wake-up after 2.25 us of sleep, to the running .op | ≤ 1000 ns | 275.2 ns | 358.6 ns | 346.8 ns | 218.8 ns |
+| wake-up after 50 ns of sleep | ≤ 1000 ns | 257.6 ns | 330.8 ns | 316.6 ns | 209.1 ns |
+| sleep current, 2 us after en falls | ≤ 1 uA | 0.131 uA | 0.059 uA | 0.252 uA | 0.085 uA |
+| S21 at 2.44 GHz with en low | ≤ −20 dB | −29.12 dB | −29.85 dB | −30.01 dB | −28.26 dB |
+| S21 at 5.25 GHz with en low | ≤ −20 dB | −28.99 dB | −29.09 dB | −29.35 dB | −28.50 dB |
+| IIP3 at 2.44 GHz, tones 20 MHz apart, model | ≥ −12 dBm | −8.53 dBm | −7.97 dBm | −9.95 dBm | −6.79 dBm |
+| IIP3 at 5.25 GHz, tones 20 MHz apart, model | ≥ −14 dBm | −11.24 dBm | −12.44 dBm | −11.06 dBm | −11.39 dBm |
+| model S21 against the transistors, largest difference in both bands | ≤ 1 dB | 0.016 dB | 0.020 dB | 0.022 dB | 0.020 dB |
+| P1dB at 2.44 GHz, model, no limit | | −17.84 dBm | −17.30 dBm | −19.16 dBm | −16.14 dBm |
+| P1dB at 5.25 GHz, model, no limit | | −20.29 dBm | −21.25 dBm | −20.10 dBm | −20.38 dBm |
+| band gain balance, stretch | ≤ 2 dB at tt | 0.98 dB, met | | | |
+| gain step at 2.44 GHz, high less low gain | ≥ 10 dB | 12.57 dB | 12.68 dB | 11.41 dB | 13.13 dB |
+| gain step at 5.25 GHz, high less low gain | ≥ 10 dB | 14.38 dB | 13.71 dB | 13.13 dB | 15.07 dB |
+| S11 in low gain, 2.40 to 2.48 GHz | ≤ −7 dB | −22.56 dB | −19.69 dB | −19.18 dB | −20.49 dB |
+| S11 in low gain, 5.15 to 5.35 GHz | ≤ −7 dB | −8.55 dB | −8.66 dB | −8.89 dB | −8.49 dB |
+| K in low gain, 0.1 to 15 GHz, lowest | > 1 | 2.50 | 4.35 | 4.10 | 1.71 |
+| \|delta\| in low gain, 0.1 to 15 GHz, highest | < 1 | 0.846 | 0.817 | 0.819 | 0.864 |
+| NF at 2.44 GHz in low gain | ≤ 14 dB | 8.78 dB | 9.00 dB | 9.63 dB | 7.74 dB |
+| NF at 5.25 GHz in low gain | ≤ 14 dB | 11.76 dB | 11.79 dB | 12.50 dB | 10.71 dB |
+| low-gain compression, −30 to −10 dBm, 2.44 GHz | ≤ 1 dB | 0.48 dB | 0.42 dB | 0.69 dB | 0.35 dB |
+| low-gain compression, −30 to −10 dBm, 5.25 GHz | ≤ 1 dB | 0.18 dB | 0.04 dB | 0.34 dB | 0.09 dB |
+| mode change into low gain | ≤ 1000 ns | 43.1 ns | 53.9 ns | 51.2 ns | 34.3 ns |
+| mode change back into high gain | ≤ 1000 ns | 170.4 ns | 141.1 ns | 165.3 ns | 159.8 ns |
 
 ![S21 and S11 at each corner](doc/sparam.png)
 
