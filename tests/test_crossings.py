@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import pathlib
+import tomllib
 
 import pytest
 
@@ -137,3 +138,88 @@ def test_missing_section_appended(tmp_path):
     doc.write_text("head\n\n.. b end\n.. b start\n")
     crossings.replace_section(doc, ".. b start", ".. b end", ".. b start\nnew b\n.. b end\n")
     assert doc.read_text() == "head\n\n.. b end\n.. b start\n\n.. b start\nnew b\n.. b end\n"
+
+
+LOW_GAIN_ROWS = """
+[[spec]]
+name = "gain_step_high"
+figure = "low_gain.gain_step_5g25_db"
+min = 10
+unit = "dB"
+
+[[spec]]
+name = "mode_change_low"
+figure = "mode_change.to_low_ns"
+min = 0
+max = 1000
+unit = "ns"
+
+[[spec]]
+name = "mode_change_high"
+figure = "mode_change.to_high_ns"
+min = 0
+max = 1000
+unit = "ns"
+"""
+
+# the mode change into high gain misses at slow_cold_bcs and its into-low figure is not printed there
+LOW_GAIN_VALUES = """\
+gain_step_high,fast_hot_low,12.31,dB,configured
+gain_step_high,slow_cold_bcs,9.2,dB,configured
+mode_change_low,fast_hot_low,41.32,ns,configured
+mode_change_high,fast_hot_low,171,ns,configured
+mode_change_high,slow_cold_bcs,1200,ns,configured
+"""
+
+
+def test_low_gain_tables(run):
+    (run / "crossings.toml").write_text(CONFIG + LOW_GAIN_ROWS)
+    (run / "spec" / "values.csv").write_text(VALUES + LOW_GAIN_VALUES)
+    for corner, code in [("fast_hot_low", 5), ("slow_cold_bcs", 4)]:
+        folder = run / "spec" / "mode_change" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"trim_code = {code}\n")
+    doc = run / "crossings.rst"
+    missed = crossings.write_doc(run, run / "crossings.toml", run / "absent.json", doc)
+    text = doc.read_text()
+    step = table_rows(text, "Low-gain S-parameters and gain step (low_gain)")
+    assert step[0] == ["crossing", "gain_step_high (at least 10 dB)", "trim code", "source"]
+    assert step[1] == ["fast_hot_low", "12.31 met", "not printed", "schematic"]
+    assert step[2] == ["slow_cold_bcs", "9.2 missed", "not printed", "schematic"]
+    mode = table_rows(text, "Gain mode change (mode_change)")
+    assert mode[0] == ["crossing", "mode_change_low (at least 0 ns, at most 1000 ns)",
+                       "mode_change_high (at least 0 ns, at most 1000 ns)", "trim code", "source"]
+    assert mode[1] == ["fast_hot_low", "41.32 met", "171 met", "5", "schematic"]
+    assert mode[2] == ["slow_cold_bcs", "no figure", "1200 missed", "4", "schematic"]
+    assert ("mode_change", "slow_cold_bcs", "mode_change_high", "1200", "at least 0 ns, at most 1000 ns") in missed
+    assert ("mode_change", "slow_cold_bcs", "mode_change_low", "no figure", "at least 0 ns, at most 1000 ns") in missed
+    assert ("low_gain", "slow_cold_bcs", "gain_step_high", "9.2", "at least 10 dB") in missed
+    assert "Low-gain noise figure" not in text
+
+
+def test_low_gain_rows_at_every_crossing():
+    generated = tomllib.loads(crossings.generated_config())
+    config = tomllib.loads((crossings.ROOT / "signoff" / "legwin.toml").read_text())
+    wanted = {"low_gain", "low_gain_noise", "low_gain_compression_2g44", "low_gain_compression_5g25", "mode_change"}
+    assert wanted <= {bench["name"] for bench in generated["bench"]}
+    rows = {row["name"]: row for row in generated["spec"]}
+    expected = [row for row in config["spec"] if row["figure"].split(".")[0] in wanted]
+    assert {row["name"] for row in expected} >= {"gain_step_low", "low_gain_k_factor", "low_gain_nf_high",
+                                                 "low_gain_compression_low", "mode_change_low", "mode_change_high"}
+    for row in expected:
+        assert rows[row["name"]] == row
+        assert "corners" not in rows[row["name"]]
+    assert [corner["name"] for corner in generated["corner"]] == crossings.CROSSINGS + [crossings.MISMATCH_CORNER]
+
+
+def test_other_sections_kept(run):
+    doc = run / "crossings.rst"
+    rest = (".. linearity start\nlinearity\n.. linearity end\nA note between the sections.\n\n"
+            ".. enable start\nenable\n.. enable end\n.. mode_gain start\nmode gain\n.. mode_gain end\n"
+            ".. assembly start\nassembly\n.. assembly end\n")
+    doc.write_text("Crossings\n=========\n\nan older run\n\n" + rest)
+    crossings.write_doc(run, run / "crossings.toml", run / "absent.json", doc)
+    text = doc.read_text()
+    assert "an older run" not in text
+    assert text.endswith("\n" + rest)
+    assert text.count(".. linearity start") == 1
