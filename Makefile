@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise function startup startup_slow startup_held enable isolation model
 TYPICAL := build/signoff/legwin.sim.typical
 
-.PHONY: all typical test pytest gds layout pex lef rules signoff trim finger crossings linearity enable_records assembly plot png views datasheet cases clean
+.PHONY: all typical test pytest gds layout pex lef rules signoff trim finger crossings linearity enable_records mode_gain assembly plot png views datasheet cases clean
 
 all: typical
 
@@ -72,6 +72,10 @@ linearity: build gds
 # through a wake-up, outside CI, recorded in doc/crossings.rst
 enable_records: build gds
 	$(PYTHON) scripts/enable_records.py
+
+# the gain through a low-gain mode change at tt, outside CI, recorded in doc/crossings.rst
+mode_gain: build gds
+	$(PYTHON) scripts/mode_gain.py
 
 # s11 and s21 at the locked corners with bond wires to the pads, outside CI, recorded in doc/crossings.rst
 assembly: build gds

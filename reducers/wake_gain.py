@@ -35,6 +35,27 @@ def block_gains(time, v_out, v_source, frequency, block):
     return np.array(ends), np.array(gains)
 
 
+def settling(ends, gains, edge, stop, band, final_span, final_spread, where):
+    """Final gain of the blocks that end from EDGE to STOP, and the time from EDGE until the gain stays
+    within BAND of it."""
+    inside = np.flatnonzero((ends >= edge) & (ends <= stop))
+    if len(inside) < 2:
+        raise ReducerError(f"{where}: fewer than two whole blocks between {edge:g} and {stop:g} s")
+    ends, gains = ends[inside], gains[inside]
+
+    # final gain from the last blocks, which must agree
+    last = ends > ends[-1] - final_span
+    spread = gains[last].max() - gains[last].min()
+    if spread > final_spread:
+        raise ReducerError(f"{where}: the gain still moves by {spread:.2f} dB over the last {1e9 * final_span:g} ns")
+    final = np.mean(gains[last])
+    outside = np.flatnonzero(np.abs(gains - final) > band)
+    if len(outside) and outside[-1] == len(gains) - 1:
+        raise ReducerError(f"{where}: the last block is more than {band:g} dB from the final gain")
+    settle = ends[outside[-1] + 1] - edge if len(outside) else 0.0
+    return final, max(settle, 0.0)
+
+
 def reduce(path, vdd, frequency, block, band, final_span, final_spread):
     table = read_table(path, "time")
     time = table.scale
@@ -51,17 +72,10 @@ def reduce(path, vdd, frequency, block, band, final_span, final_spread):
     asleep = ends < rise
     if not asleep.any():
         raise ReducerError(f"{path}: no whole block before en rises at {rise:g} s")
-    # final gain from the last blocks, which must agree
-    last = ends > ends[-1] - final_span
-    spread = gains[last].max() - gains[last].min()
-    if spread > final_spread:
-        raise ReducerError(f"{path}: the gain still moves by {spread:.2f} dB over the last {1e9 * final_span:g} ns")
-    final = np.mean(gains[last])
-    outside = np.flatnonzero((np.abs(gains - final) > band) & ~asleep)
-    settle = ends[outside[-1] + 1] - rise if len(outside) else 0.0
+    final, settle = settling(ends, gains, rise, ends[-1], band, final_span, final_spread, path)
     return [figure(path, "gain_sleep_db", gains[np.flatnonzero(asleep)[-1]]),
             figure(path, "gain_final_db", final),
-            figure(path, "gain_settle_ns", 1e9 * max(settle, 0.0))]
+            figure(path, "gain_settle_ns", 1e9 * settle)]
 
 
 def main(argv=None):

@@ -7,6 +7,7 @@ usage: scripts/enable_records.py [all|run|doc]
 import concurrent.futures
 import datetime
 import json
+import os
 import pathlib
 import re
 import subprocess
@@ -40,6 +41,8 @@ BENCHES = {
     "enable_ramp": ("benches/records/enable_ramp.sp", "python3 -m reducers.enable --held"),
     "wake_gain": ("benches/records/wake_gain.sp", "python3 -m reducers.wake_gain"),
 }
+# the wake-up gain run on the extracted core ran past the default 30 minutes at tt
+MINUTES = {"wake_gain": 90}
 PRINTED = re.compile(r"^(\S+) (\S+): (.*)$")
 
 
@@ -57,7 +60,8 @@ def code7_deck():
             + text.replace(include, fixed))
 
 
-def generated_config():
+def generated_config(benches=BENCHES, corners=LOCKED + [LEAKY], minutes=MINUTES):
+    """Record configuration without rows; a corner that is not locked is a crossing."""
     config = tomllib.loads((ROOT / "signoff" / "legwin.toml").read_text())
     limits = tomllib.loads((ROOT / "signoff" / "legwin.limits.toml").read_text())
     locked = {corner["name"]: corner for corner in limits["corner"]}
@@ -65,26 +69,30 @@ def generated_config():
     parts.append(toml_table("[models]", limits["models"]))
     parts.append(toml_table("[library]", config["library"]))
     parts.append(toml_table("[spice]", config["spice"]))
-    for corner in [locked[name] for name in LOCKED] + [corner_entry(LEAKY)]:
-        parts.append(toml_table("[[corner]]", corner))
-    for name, (deck, post) in BENCHES.items():
+    for name in corners:
+        parts.append(toml_table("[[corner]]", locked[name] if name in locked else corner_entry(name)))
+    for name, (deck, post) in benches.items():
         bench = {"name": name, "deck": deck, "post": post}
-        # the wake-up gain run on the extracted core ran past the default 30 minutes at tt
-        if name == "wake_gain":
-            bench["minutes"] = 90
+        if name in minutes:
+            bench["minutes"] = minutes[name]
         parts.append(toml_table("[[bench]]", bench))
     return "\n".join(parts)
 
 
-def simulate(bench, corner):
-    out = BUILD / f"{bench}-{corner}"
+def simulate(bench, corner, config=CONFIG, build=BUILD):
+    out = build / f"{bench}-{corner}"
     started = time.monotonic()
-    result = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
-                             "--samples", "0", "--out", str(out.relative_to(ROOT))],
-                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (BUILD / f"{bench}-{corner}.log").write_text(result.stdout)
+    process = subprocess.Popen(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
+                                "--samples", "0", "--out", str(out.relative_to(ROOT))],
+                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = process.stdout.read()
+    process.stdout.close()
+    # wait4 gives the cpu time of this run alone, with its ngspice runs, while other runs go on beside it
+    _, status, usage = os.wait4(process.pid, 0)
+    returncode = process.returncode = os.waitstatus_to_exitcode(status)
+    (build / f"{bench}-{corner}.log").write_text(output)
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = PRINTED.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
             for item in match.group(3).split(", "):
@@ -93,9 +101,10 @@ def simulate(bench, corner):
                     figures[name] = float(value)
                 except ValueError:
                     pass
-    notes = sorted(set(re.findall(r"^note: .*$", result.stdout, re.MULTILINE)))
-    return {"bench": bench, "corner": corner, "code": result.returncode, "figures": figures, "notes": notes,
-            "minutes": round((time.monotonic() - started) / 60, 1)}
+    notes = sorted(set(re.findall(r"^note: .*$", output, re.MULTILINE)))
+    return {"bench": bench, "corner": corner, "code": returncode, "figures": figures, "notes": notes,
+            "minutes": round((time.monotonic() - started) / 60, 1),
+            "cpu_minutes": round((usage.ru_utime + usage.ru_stime) / 60, 1)}
 
 
 def run_all():

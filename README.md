@@ -156,6 +156,7 @@ and then keeps it over the whole supply and temperature range.
     make cases    # rewrites the ngspice layout cases of the reducer tests
     make linearity  # transistor two-tones and compression outside CI, written to doc/crossings.rst
     make enable_records  # sleep current at code 7, en held low over a 1 ms ramp, gain through a wake-up, outside CI
+    make mode_gain  # gain through a low-gain mode change at tt, outside CI, written to doc/crossings.rst
     make assembly  # S11 and S21 with bond wires at the RF pads, outside CI, written to doc/crossings.rst
     make views    # Touchstone files of the extracted core, build/legwin_CORNER.s2p
     make datasheet  # the datasheet's row tables and curves from the last signoff run
