@@ -28,14 +28,16 @@ BENCHES = {
     "mode_gain": ("benches/records/mode_gain.sp", "python3 -m reducers.mode_gain"),
     "mode_change": ("benches/mode_change.sp", "python3 -m reducers.mode_change"),
 }
-# the tone needs 5 ps steps, about 6 CPU seconds per ns of the run on the extracted core at tt
-MINUTES = {"mode_gain": 60}
 DIRECTIONS = [("into low gain", "low", "to_low_ns"), ("into high gain", "high", "to_high_ns")]
+
+
+def configuration():
+    return generated_config(BENCHES, [CORNER], {})
 
 
 def run_all():
     BUILD.mkdir(parents=True, exist_ok=True)
-    text = generated_config(BENCHES, [CORNER], MINUTES)
+    text = configuration()
     CONFIG.write_text(text)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda bench: simulate(bench, CORNER, CONFIG, BUILD), BENCHES))
@@ -52,8 +54,9 @@ def read_record(path):
         raise RecordsError(f"no record {path}")
     except (UnicodeDecodeError, json.JSONDecodeError) as error:
         raise RecordsError(f"{path} is not JSON: {error}")
-    if not isinstance(record, dict) or not isinstance(record.get("runs"), list) or "date" not in record:
-        raise RecordsError(f"{path} has no date and runs")
+    if not isinstance(record, dict) or not isinstance(record.get("runs"), list) or not (
+            isinstance(record.get("date"), str) and isinstance(record.get("source"), str)):
+        raise RecordsError(f"{path} has no date, source and runs")
     return record
 
 
@@ -76,21 +79,20 @@ def verdict(gain, nodes):
 
 
 def section(record):
-    source = record.get("source", "extracted")
+    source = record["source"]
     run_name = f"make mode_gain, {source} core, {record['date']}"
     gain, nodes = find(record, "mode_gain", CORNER), find(record, "mode_change", CORNER)
     text = [START, "", "Gain through a mode change", "--------------------------", ""]
     text.append(paragraph(
         "This record runs outside CI with ``make mode_gain`` (scripts/mode_gain.py, which also writes this "
         f"section) on the {source} core, in a run of {record['date']}. A tone of -40 dBm available at 5.25 GHz "
-        "is applied from the high-gain operating point. low_gain is driven through 1 kohm, rises at 2 ns and "
-        f"falls {value(gain, 'low_span_ns')} ns later, and the run ends {value(gain, 'high_span_ns')} ns after "
-        "the fall. "
-        "The gain is read in 2 ns blocks as for the wake-up, and the final gain of each mode is the mean of its "
-        "blocks of the last 20 ns before the next edge or the end. Each settling time runs from low_gain "
-        "crossing vdd/2 until the gain stays within 1 dB of the final gain of the new mode. The node settling "
-        "time is that of the mode change bench (in1, out1, in2 and out2 within 10 mV of the running operating "
-        "point) in the same run."))
+        "is applied from the high-gain operating point. low_gain is driven through 1 kohm from a source that "
+        f"rises at 2 ns. The pin crosses vdd/2 again {value(gain, 'low_span_ns')} ns after its rise, and the run "
+        f"ends {value(gain, 'high_span_ns')} ns after that fall. The gain is read in 2 ns blocks as for the gain through the wake-up (section Enable), and "
+        "the final gain of each mode is the mean of its blocks of the last 20 ns before the next edge or the "
+        "end. Each settling time runs from low_gain crossing vdd/2 until the gain stays within 1 dB of the "
+        "final gain of the new mode. The node settling time is that of the mode change bench (in1, out1, in2 "
+        "and out2 within 10 mV of the running operating point) in the same run."))
 
     try:
         text.append(paragraph(verdict(gain, nodes)))

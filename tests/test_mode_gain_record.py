@@ -35,8 +35,7 @@ def test_table():
     assert rows[1] == ["into low gain", "5.123", "21.9", "41.3", "3", RUN]
     assert rows[2] == ["into high gain", "16.65", "61.9", "171", "3", RUN]
     words = " ".join(text.split())
-    assert "falls 60 ns later" in words
-    assert "the run ends 99.95 ns after the fall" in words
+    assert "The pin crosses vdd/2 again 60 ns after its rise, and the run ends 99.95 ns after that fall." in words
     assert "The tone run took 16.9 CPU minutes." in words
     assert "failed" not in words
 
@@ -78,8 +77,9 @@ def test_missing_run():
 @pytest.mark.parametrize("text, message", [
     (None, "no record"),
     ("{\"date\": ", "is not JSON"),
-    ("[1, 2]", "has no date and runs"),
-    ("{\"date\": \"2026-12-25\"}", "has no date and runs"),
+    ("[1, 2]", "has no date, source and runs"),
+    ("{\"date\": \"2026-12-25\", \"source\": \"extracted\"}", "has no date, source and runs"),
+    ("{\"date\": \"2026-12-25\", \"runs\": []}", "has no date, source and runs"),
 ])
 def test_unreadable_record(tmp_path, text, message):
     path = tmp_path / "mode_gain.json"
@@ -125,11 +125,11 @@ def test_section_replaced_in_place(tmp_path):
 
 
 def test_configuration():
-    config = tomllib.loads(mode_gain.generated_config(mode_gain.BENCHES, [mode_gain.CORNER], mode_gain.MINUTES))
+    config = tomllib.loads(mode_gain.configuration())
     assert [corner["name"] for corner in config["corner"]] == ["tt"]
     benches = {bench["name"]: bench for bench in config["bench"]}
     assert sorted(benches) == ["mode_change", "mode_gain"]
-    assert benches["mode_gain"]["minutes"] == 60 and "minutes" not in benches["mode_change"]
+    assert all("minutes" not in bench for bench in benches.values())
     for bench in benches.values():
         assert (mode_gain.ROOT / bench["deck"]).is_file()
     assert "spec" not in config

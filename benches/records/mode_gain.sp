@@ -7,8 +7,10 @@ xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
 xharness supply vdd trim2 trim1 trim0 supply en low_gain_level low_gain 0 harness
 vsupply supply 0 {vdd}
 
-* the op is the high-gain operating point, low_gain rises at 2 ns and falls 60 ns later
-.param edge=100p rise=2n fall={rise + 60n} stop_time={fall + 100n}
+* the op is the high-gain operating point, low_gain rises at 2 ns and falls 50 ns later
+* The gain is within 1 dB about 10 ns after either edge. The rest of each 50 ns gives the final
+* blocks, over which the slow bias tail moves the gain by less than 0.2 dB.
+.param edge=100p rise=2n fall={rise + 50n} stop_time={fall + 50n}
 vlow_gain low_gain_level 0 pwl(0 0 {rise} 0 {rise + edge} {vdd} {fall} {vdd} {fall + edge} 0)
 
 * -40 dBm available from 50 ohm
