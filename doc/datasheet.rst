@@ -184,8 +184,8 @@ prints as ``trim_code``.
      - 3
      - 0 1 1
    * - ss
-     - 1
-     - 0 0 1
+     - 2
+     - 0 1 0
    * - ff
      - 5
      - 1 0 1
@@ -315,21 +315,21 @@ Curves
 
 The curves are drawn by ``make datasheet`` (scripts/plot_datasheet.py) from
 the sparam and noise runs of the same ``signoff run signoff/legwin.toml``, on
-the extracted core with codes 3 (tt), 1 (slow_cold, slow_hot) and 5
+the extracted core with codes 3 (tt), 2 (slow_cold, slow_hot) and 5
 (fast_cold).
 
 .. figure:: datasheet_sparam.png
 
    S21, S11, S22 and S12 from 0.1 to 15 GHz at each corner, from the sparam
    runs of ``signoff run signoff/legwin.toml`` on the extracted core, codes 3,
-   1, 1 and 5. The shaded strips are 2.40 to 2.48 and 5.15 to 5.35 GHz, and
+   2, 2 and 5. The shaded strips are 2.40 to 2.48 and 5.15 to 5.35 GHz, and
    the black bars mark the S21 and S11 limits in them.
 
 .. figure:: datasheet_nf.png
 
    Noise figure from .noise, referred to 290 K, over 2.40 to 5.35 GHz at each
    corner, from the noise runs of ``signoff run signoff/legwin.toml`` on the
-   extracted core, codes 3, 1, 1 and 5. The markers are the limits of 5 dB at
+   extracted core, codes 3, 2, 2 and 5. The markers are the limits of 5 dB at
    2.44 GHz and 5.5 dB at 5.25 GHz.
 
 .. figure:: datasheet_model.png
@@ -337,8 +337,8 @@ the extracted core with codes 3 (tt), 1 (slow_cold, slow_hot) and 5
    \|S21\| of the Verilog-A model against the transistors from 1 to 7 GHz at
    each corner, and their difference, from the model bench of ``signoff run
    signoff/legwin.toml``. The model is fitted at each corner to the extracted
-   core, codes 3, 1, 1 and 5. The largest difference over both bands is
-   0.024 dB.
+   core, codes 3, 2, 2 and 5. The largest difference over both bands is
+   0.022 dB.
 
 Power
 -----
@@ -400,7 +400,7 @@ be raised or lowered at any time; it needs no sequence with the supply or
 with trim[2:0], which may stay driven in sleep.
 
 The rows below are from ``signoff run signoff/legwin.toml`` on the extracted
-core, with the codes of the process (tt 3, ss 1, ff 5). The enable bench
+core, with the codes of the process (tt 3, ss 2, ff 5). The enable bench
 lowers en at 10 ns, raises it after 2.25 us of sleep, lowers it again 1.5 us
 later for 50 ns and raises it once more. The wake-up is timed from en
 crossing vdd/2 until in1, out1, in2, out2, vbp, pgate1 and pgate2 stay
@@ -416,39 +416,39 @@ S-parameter bench with en held low.
    * - row
      - limit
      - tt, code 3
-     - slow_cold, code 1
-     - slow_hot, code 1
+     - slow_cold, code 2
+     - slow_hot, code 2
      - fast_cold, code 5
    * - wake-up after 2.25 us of sleep
      - ≤ 1000 ns
-     - 276.7 ns
-     - 359.6 ns
-     - 346.7 ns
-     - 222.2 ns
+     - 275.2 ns
+     - 358.6 ns
+     - 346.8 ns
+     - 218.8 ns
    * - wake-up after 50 ns of sleep
      - ≤ 1000 ns
-     - 258.4 ns
-     - 326.9 ns
-     - 314.8 ns
-     - 207.6 ns
+     - 257.6 ns
+     - 330.8 ns
+     - 316.6 ns
+     - 209.1 ns
    * - sleep current
      - ≤ 1 uA
      - 0.131 uA
      - 0.059 uA
-     - 0.251 uA
+     - 0.252 uA
      - 0.085 uA
    * - S21 at 2.44 GHz with en low
      - ≤ -20 dB
-     - -27.41 dB
-     - -28.09 dB
-     - -28.23 dB
-     - -26.58 dB
+     - -29.12 dB
+     - -29.85 dB
+     - -30.01 dB
+     - -28.26 dB
    * - S21 at 5.25 GHz with en low
      - ≤ -20 dB
-     - -27.12 dB
-     - -27.44 dB
-     - -27.67 dB
-     - -26.60 dB
+     - -28.99 dB
+     - -29.09 dB
+     - -29.35 dB
+     - -28.50 dB
 
 In sleep R1 and R2 still join rfin to rfout through the coupling
 capacitors, which sets the isolation. The sleep current at 2 us after en
@@ -458,7 +458,7 @@ it is lower (section Enable of the crossings record).
 .. figure:: datasheet_wake.png
 
    Supply current and vbp against time from en crossing vdd/2 after 2.25 us
-   of sleep, at tt (code 3) and slow_cold (code 1), from the enable runs of
+   of sleep, at tt (code 3) and slow_cold (code 2), from the enable runs of
    ``signoff run signoff/legwin.toml`` on the extracted core, written by
    ``make datasheet``.
 
@@ -729,20 +729,21 @@ review.
    * - gate peaking
      - ωp1 near 5 to 5.2 GHz and ωp2 near 4 GHz from Cgs (equations 7 and
        8 of section 2.1, and section 3), L3 4.2 nH, L4 2 nH
-     - L3 4.0 nH and L4 1.5 nH set from the Miller-loaded gate capacitance,
+     - L3 and L4 (1.5 nH) set from the Miller-loaded gate capacitance,
        resonating at 5.65 and 8.63 GHz (loaded amplifier run on the
-       finger-by-finger form, tt, code 3)
+       finger-by-finger form, tt, code 3); L3 is 3.4 nH since the low-gain
+       block's gate shunt loads gate1
      - Cgd multiplied by the stage gain more than doubles the gate
        capacitance, so inductors sized on Cgs resonate in or below the high
        band, where the input turns regenerative and fills the notch. With
        L3 of 3 nH and L4 of 2.5 nH, K fell to 0.88 at 6.65 GHz, near the
-       stage 2 gate resonance (sparam run, schematic, tt, code 4). Above the high band every corner keeps K above 1.69 on the
+       stage 2 gate resonance (sparam run, schematic, tt, code 4). Above the high band every corner keeps K above 1.86 on the
        extracted core.
    * - C2
      - fixed 1.4 pF, with a varactor suggested for calibration against
        process (section 2.4)
      - 3-bit MIM bank with sg13_lv switches, about 0.72 pF at code 4, one
-       code per process (tt 3, ss 1, ff 5)
+       code per process (tt 3, ss 2, ff 5)
      - The ±10% MIM corner and the transistor parasitics move both the band
        and the notch. A die is trimmed once at test and then runs over the
        whole supply and temperature range, so the code is chosen per process
@@ -772,3 +773,11 @@ review.
      - 20 pF of MIM with about 3 ohm of damping in the core
      - With 1 nH and 0.5 ohm of supply route and no decoupling, K was 1.55
        against 2.79 on an ideal supply (sparam run, schematic, tt, code 3).
+   * - gain control
+     - one gain setting
+     - a low-gain mode on the low_gain pin, two switched shunts at gate1
+       and in2 (section Gain modes)
+     - A WLAN receiver sees up to -20 dBm at its antenna, where the
+       high-gain mode compresses (model input P1dB -17.84 / -20.29 dBm at
+       tt). The low-gain mode takes 12.57 / 14.38 dB of gain at tt and
+       compresses by at most 0.69 dB at -10 dBm.

@@ -1438,6 +1438,20 @@ Gate peaking with the drawn gate shunt
    17.98 / 16.90 dB. L3 is 3.4 nH. With it NF at 2.44 GHz at slow_hot
    (code 1) reads 4.22 dB against 4.21 dB before the mode.
 
+Stage 2 fault with the low-gain block
+   With the drawn low-gain block the stage 2 fault (M3 at twice its width)
+   is no longer caught. In the faults check of ``signoff run
+   signoff/legwin.toml`` the faulted core's model IIP3 at 5.25 GHz is
+   -13.55, -13.72, -12.46 and -13.01 dBm at tt, slow_cold, slow_hot and
+   fast_cold (codes 3, 2, 2 and 5), against -11.24, -12.44, -11.06 and
+   -11.39 dBm for the design, so it moves by 1.3 to 2.3 dB but stays above
+   the -14 dBm of iip3_high. Before the block it read -14.88 dBm at
+   slow_cold. At code 1 the faulted slow_cold reads -13.74 dBm, so the trim
+   change is not the cause. The faulted core has more gain than the design
+   (S21 19.12 / 19.03 dB at tt, signoff sim, no samples) and its sparam
+   rows at tt, slow_cold and fast_cold and noise rows at slow_hot hold. The
+   fault stays in as a listed miss on signoff/pending.
+
 Load shunt and the low-gain K
    A load shunt made of its switch alone (no rload) lowers the low-gain K at
    fast_cold sharply as the switch widens. On the finger-by-finger form
