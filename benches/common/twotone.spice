@@ -1,11 +1,11 @@
-* legwin two-tone run, shared by both bands
+* legwin two-tone run, shared by both bands and both gain modes
 .include $ROOT/spice/legwin.spice
 .include $ROOT/spice/trim.spice
 .include $ROOT/benches/common/harness.spice
 
 .param amplitude={2*sqrt(2*50*1e-3*pwr(10, tone_dbm/10))}
 xlna rfin rfout trim2 trim1 trim0 en low_gain vdd 0 legwin
-xharness supply vdd trim2 trim1 trim0 supply en 0 low_gain 0 harness
+xharness supply vdd trim2 trim1 trim0 supply en low_gain_level low_gain 0 harness
 vsupply supply 0 {vdd}
 
 * each tone at tone_dbm available from 50 ohm
