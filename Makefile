@@ -62,7 +62,7 @@ finger:
 crossings: build gds
 	$(PYTHON) scripts/crossings.py
 
-# transistor two-tones and compression outside CI, recorded in doc/crossings.rst,
+# transistor two-tones and compression in both gain modes outside CI, recorded in doc/crossings.rst,
 # then the cpu time of one transistor and one model two-tone
 linearity: build gds
 	$(PYTHON) scripts/linearity.py $(LINEARITY_FLAGS)

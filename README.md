@@ -154,7 +154,7 @@ and then keeps it over the whole supply and temperature range.
     make plot     # doc/sparam.png from the sparam runs of the last signoff run
     make png      # doc/legwin_core.png from the drawn core
     make cases    # rewrites the ngspice layout cases of the reducer tests
-    make linearity  # transistor two-tones and compression outside CI, written to doc/crossings.rst
+    make linearity  # transistor two-tones and compression in both gain modes outside CI, written to doc/crossings.rst
     make enable_records  # sleep current at code 7, en held low over a 1 ms ramp, gain through a wake-up, outside CI
     make assembly  # S11 and S21 with bond wires at the RF pads, outside CI, written to doc/crossings.rst
     make views    # Touchstone files of the extracted core, build/legwin_CORNER.s2p
