@@ -276,7 +276,8 @@ def collect():
     record["every_corner"] = record["corners"] == [corner["name"] for corner in locked] + [HOT]
     benches = [bench["name"] for bench in config["bench"] if bench["name"] != "model"]
     record["parts"] = [part for part in PARTS if any(("low_gain" in name) == (part == "low_gain") for name in benches)]
-    record["extracted"] = config["library"].get("extracted", "")
+    extracted = config["library"].get("extracted", "")
+    record["extracted"] = ", ".join(extracted.format(cell=cell) for cell in config["library"].get("cells", []))
     record["rows"] = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
     record["failures"] = {item["name"]: item.get("text", "") for item in report["checks"]["spec"]["items"]
                           if item["status"] != "pass"}
@@ -524,7 +525,8 @@ def low_gain_text(record, run):
         return text
     text.append(paragraph(
         f"The low-gain two-tone runs at {', '.join(twotone_corners)} only, with tones 20 MHz apart at "
-        f"{LOW_GAIN_LEVELS[0]} and {LOW_GAIN_LEVELS[1]} dBm available per tone, 10 dB above the high-gain levels. Both "
+        f"{LOW_GAIN_LEVELS[0]} and {LOW_GAIN_LEVELS[1]} dBm available per tone, {LOW_GAIN_LEVELS[0] - LEVELS[0]} dB "
+        "above the high-gain levels. Both "
         f"levels must lie where the larger third-order product rises 3 dB for each dB of input, so a slope more than "
         f"{SLOPE_TOLERANCE:g} from 3 is marked."))
     text.append(low_gain_twotone_table(record, run))

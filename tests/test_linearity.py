@@ -209,7 +209,7 @@ def low_gain_record(p1db, corners=("tt", "slow_cold", "slow_hot", "fast_cold", "
                 values[f"{bench}.gain_{band}_db at {corner}"] = 10.0
             values[f"{bench}.trim_code at {corner}"] = float(code)
     return {"run": {"date": "2026-01-01", "exit": 0, "verdict": "SIGNOFF PARTIAL", "minutes": 1.0, "model": False},
-            "corners": list(corners), "every_corner": True, "parts": ["low_gain"], "extracted": "build/pex/{cell}.spice",
+            "corners": list(corners), "every_corner": True, "parts": ["low_gain"], "extracted": "build/pex/legwin_core.spice",
             "values": values, "failures": {}, "steps": {}, "diodes": {}}
 
 
@@ -283,7 +283,7 @@ def test_partial_run_keeps_the_document(tmp_path, monkeypatch):
     assert "stale text" in doc.read_text()
     text = " ".join((tmp_path / "section.rst").read_text().split())
     assert "The lowest low-gain input P1dB at 2.44 GHz is -9.25 dBm, at slow_hot with trim code 1." in text
-    assert "build/pex/{cell}.spice" in text
+    assert "on the extracted core (build/pex/legwin_core.spice, as the generated configuration names it)" in text
     assert "IIP3 in low gain, scripts/linearity.py --no-model --low-gain-only, extracted core, 2026-01-01" in text
 
 
@@ -326,7 +326,7 @@ def low_gain_run(tmp_path, monkeypatch):
 
 def test_collect_low_gain_run(low_gain_run):
     record = linearity.collect()
-    assert record["corners"] == ["tt"]
+    assert record["corners"] == ["tt"] and record["extracted"] == "build/pex/legwin_core.spice"
     assert record["values"]["singletone_low_gain_5g25.p1db_5g25_dbm at tt"] == -7.5
     assert record["values"]["twotone_low_gain_2g44.iip3_2g44_dbm at tt tone_dbm=-18"] == -7.5
     assert record["parts"] == ["low_gain"] and not record["every_corner"] and record["steps"] == {}
