@@ -628,8 +628,8 @@ of the low-gain row.
 
    The drawn core, written by ``make png`` from the GDS that ``make gds``
    builds (drawn layout, no trim code applies). The signal runs left to right
-   from rfin to rfout, with the trim bank at the top right and the decoupling
-   and the reference along the bottom. The rfin diode pair stands at the left
+   from rfin to rfout, with the trim bank at the top right, the low-gain row
+   along the top edge and the decoupling and the reference along the bottom. The rfin diode pair stands at the left
    edge and the rfout pair at the lower right.
 
 Views

@@ -836,6 +836,97 @@ The design keeps 0.79 dB of NF margin and its IIP3 margin. The runs were
 ``signoff sim`` of the noise, sparam and model benches on copies of the form
 with each change.
 
+Low-gain mode
+-------------
+
+The low-gain mode cuts stage 1's gain into in2 with two switched shunts to
+vss and leaves stage 2, the output network and the bias as they are. Each
+shunt is a MIM capacitor, an sg13_lv NMOS switch and an rppd in that order
+from its node (section Failures and fixes, Off shunts in series with their
+resistors): about 24 ohm at in2 (8 pF, 48 um, 11 ohm) and about 66 ohm at
+gate1 behind L3 (3 pF, 26 um, 41 ohm). Each switch drain is held at vdd
+through a 20 kohm rhigh from low_gain_b when off, so no DC current flows in
+any mode. On the finger-by-finger form (no samples, codes 3, 1, 1 and 5)
+the step was 12.41 dB at worst (2.44 GHz, slow_hot), the low-gain K 1.25 at
+fast_cold and NF at 2.44 GHz at slow_hot 4.08 dB in high gain. The figures
+of the drawn block are the rows of ``signoff run signoff/legwin.toml``
+(README, Results), and the table below compares the high-gain rows that
+moved by more than 0.2 dB with the run before the block (``.ci/run`` on the
+core with the ESD diodes, codes 3, 1, 1 and 5). ss moved from code 1 to 2
+in the sweep of ``make trim`` with the block drawn (tt 3 and ff 5 kept).
+Every row holds at every corner. NF at 2.44 GHz at slow_hot, the thinnest
+high-gain margin, moved from 4.21 to 4.22 dB.
+
+.. list-table:: High-gain rows that moved by more than 0.2 dB, extracted core, before and with the low-gain block
+   :header-rows: 1
+
+   * - row (dB unless given)
+     - tt, code 3
+     - slow_cold, code 1 / 2
+     - slow_hot, code 1 / 2
+     - fast_cold, code 5
+   * - S21 at 2.44 GHz
+     - 18.68 / 18.09
+     - 15.43 / 14.66
+     - 16.17 / 15.46
+     - 20.19 / 19.65
+   * - S21 at 5.25 GHz
+     - 18.25 / 17.12
+     - 13.98 / 12.81
+     - 15.55 / 14.51
+     - 19.96 / 18.80
+   * - worst S11, 2.40 to 2.48 GHz
+     - -19.89 / -16.36
+     - -12.91 / -10.94
+     - -13.83 / -11.82
+     - -22.59 / -21.24
+   * - worst S11, 5.15 to 5.35 GHz
+     - -17.97 / -20.40
+     - -16.70 / -14.62
+     - -20.17 / -17.04
+     - -12.40 / -15.00
+   * - two-tone transient, smaller band gain
+     - 18.25 / 17.08
+     - 14.00 / 12.78
+     - 15.57 / 14.50
+     - 19.93 / 18.73
+   * - notch
+     - 12.96 / 13.34
+     -
+     -
+     -
+   * - IIP3 at 2.44 GHz, model (dBm)
+     - -9.07 / -8.53
+     - -8.61 / -7.97
+     - -10.57 / -9.95
+     - -7.18 / -6.79
+   * - IIP3 at 5.25 GHz, model (dBm)
+     - -11.26 / -11.24
+     - -12.00 / -12.44
+     - -11.15 / -11.06
+     - -11.46 / -11.39
+   * - S21 at 2.44 GHz with en low
+     - -27.41 / -29.12
+     - -28.09 / -29.85
+     - -28.23 / -30.01
+     - -26.58 / -28.26
+   * - S21 at 5.25 GHz with en low
+     - -27.12 / -28.99
+     - -27.44 / -29.09
+     - -27.67 / -29.35
+     - -26.60 / -28.50
+   * - band gain balance
+     - 0.43 / 0.98
+     -
+     -
+     -
+
+The S21 loss at 5.25 GHz comes from the off load shunt's capacitance on in2
+(Failures and fixes, Off shunts in series with their resistors). The
+isolation with en low is 1.7 to 1.9 dB better, and its cause was not run
+down. IIP3 is input-referred, so the lower gain lifts it at 2.44 GHz, while
+at 5.25 GHz at slow_cold the model reads 0.44 dB lower.
+
 CI time
 -------
 

@@ -112,14 +112,14 @@ faults caught.
 
 `signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the drawn core:
 zero DRC errors in the kit's deck, an LVS match of 81 devices and 16 ports,
-the LEF abstract judged against the layout, and S21 at 5.25 GHz of 16.74,
-12.31, 14.14 and 18.25 dB at tt, slow_cold, slow_hot and fast_cold (codes 3,
-1, 1 and 5) on the extracted core with the low-gain block, low_gain held low.
+the LEF abstract judged against the layout, and S21 at 5.25 GHz of 17.12,
+12.81, 14.51 and 18.80 dB at tt, slow_cold, slow_hot and fast_cold (codes 3,
+2, 2 and 5) on the extracted core, low_gain held low.
 
 | drawn core | value | run |
 |---|---|---|
-| legwin_core.area_um2 | 145,921 um² (573.1 by 254.6 um) | `signoff run signoff/legwin_core.toml` |
-| legwin_core.wiring_fF | 2,067 fF, with the ESD diodes' own metal | `signoff run signoff/legwin_core.toml` |
+| legwin_core.area_um2 | 114,112 um² (573.1 by 199.1 um) | `signoff run signoff/legwin_core.toml` |
+| legwin_core.wiring_fF | 2,046 fF, with the ESD diodes' own metal | `signoff run signoff/legwin_core.toml` |
 
 ![The drawn core](doc/legwin_core.png)
 
@@ -133,6 +133,7 @@ The layout picture is written by `make png`.
 | rfout | RF output | 0 V DC through L1 | 50 ohm load, 100 fF pad, ESD diodes to vdd and vss (88.8 fF) |
 | trim[2:0] | static digital | vss or vdd | C2 bank code, binary, trim[2] is the MSB |
 | en | digital | vss or vdd, 1.2 V CMOS | high runs the amplifier, low puts it to sleep; no pull resistor |
+| low_gain | digital | vss or vdd, 1.2 V CMOS | high selects the low-gain mode, static; no pull resistor |
 | vdd | supply | 1.08 to 1.32 V | 1.2 V nominal, at most 1 nH and 0.5 ohm from the supply source |
 | vss | ground | 0 V | substrate |
 
