@@ -1,11 +1,10 @@
-import argparse
 import sys
 
-from reducers.cli import figure, input_paths, run
+from reducers.cli import figure
 from reducers.enable import crossings
 from reducers.startup import supply_voltage
 from reducers.table import ReducerError, read_table
-from reducers.wake_gain import block_gains, settling
+from reducers.wake_gain import block_gains, settling, tone_gain_main
 
 
 def reduce(path, vdd, frequency, block, band, final_span, final_spread):
@@ -31,19 +30,8 @@ def reduce(path, vdd, frequency, block, band, final_span, final_spread):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="reducers.mode_gain", description="tone gain through a gain mode change")
-    parser.add_argument("files", nargs="*", metavar="FILE", help="mode_gain.dat")
-    parser.add_argument("--vdd", help="supply voltage in V (default SIGNOFF_VDD)")
-    parser.add_argument("--frequency", type=float, default=5.25e9, help="tone frequency in Hz")
-    parser.add_argument("--block-ns", type=float, default=2, help="length of each gain reading")
-    parser.add_argument("--band-db", type=float, default=1, help="band around the final gain of each mode")
-    parser.add_argument("--final-ns", type=float, default=20, help="span at the end of each mode that gives its final gain")
-    parser.add_argument("--final-spread-db", type=float, default=0.2, help="largest spread of the gain over that span")
-    return run("reducers.mode_gain", parser,
-               lambda arguments: reduce(*input_paths(arguments.files, ["mode_gain.dat"]), arguments.vdd,
-                                        arguments.frequency, 1e-9 * arguments.block_ns, arguments.band_db,
-                                        1e-9 * arguments.final_ns, arguments.final_spread_db),
-               argv)
+    return tone_gain_main("reducers.mode_gain", "tone gain through a gain mode change", "mode_gain.dat", reduce, argv,
+                          span="the span of each mode")
 
 
 if __name__ == "__main__":

@@ -78,20 +78,25 @@ def reduce(path, vdd, frequency, block, band, final_span, final_spread):
             figure(path, "gain_settle_ns", 1e9 * settle)]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="reducers.wake_gain", description="tone gain through a wake-up")
-    parser.add_argument("files", nargs="*", metavar="FILE", help="wake_gain.dat")
+def tone_gain_main(name, description, data_file, reduction, argv, span="the span"):
+    """Command line of a tone gain reducer: the data file, the supply, and how the gain is read and settled."""
+    parser = argparse.ArgumentParser(prog=name, description=description)
+    parser.add_argument("files", nargs="*", metavar="FILE", help=data_file)
     parser.add_argument("--vdd", help="supply voltage in V (default SIGNOFF_VDD)")
     parser.add_argument("--frequency", type=float, default=5.25e9, help="tone frequency in Hz")
     parser.add_argument("--block-ns", type=float, default=2, help="length of each gain reading")
     parser.add_argument("--band-db", type=float, default=1, help="band around the final gain")
-    parser.add_argument("--final-ns", type=float, default=20, help="span at the end that gives the final gain")
+    parser.add_argument("--final-ns", type=float, default=20, help=f"{span} at the end that gives the final gain")
     parser.add_argument("--final-spread-db", type=float, default=0.2, help="largest spread of the gain over that span")
-    return run("reducers.wake_gain", parser,
-               lambda arguments: reduce(*input_paths(arguments.files, ["wake_gain.dat"]), arguments.vdd,
-                                        arguments.frequency, 1e-9 * arguments.block_ns, arguments.band_db,
-                                        1e-9 * arguments.final_ns, arguments.final_spread_db),
+    return run(name, parser,
+               lambda arguments: reduction(*input_paths(arguments.files, [data_file]), arguments.vdd,
+                                           arguments.frequency, 1e-9 * arguments.block_ns, arguments.band_db,
+                                           1e-9 * arguments.final_ns, arguments.final_spread_db),
                argv)
+
+
+def main(argv=None):
+    return tone_gain_main("reducers.wake_gain", "tone gain through a wake-up", "wake_gain.dat", reduce, argv)
 
 
 if __name__ == "__main__":
