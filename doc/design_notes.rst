@@ -1551,5 +1551,5 @@ Load shunt and the low-gain K
    gate switch on a 20 ohm rgate), against 1.37 for the first cut. A 26 um switch alone gives only 10.96 dB of step
    at 2.44 GHz at slow_hot (code 1), since the switch's resistance spreads
    over the corners more than rppd's. The load shunt is a 48 um switch and
-   an 11 ohm rload (30 by 1 um), so that the shunt stays above about 20 ohm
-   at fast_cold: K 1.25 and step 12.41 dB on the form.
+   an 11 ohm rload (30 by 1 um), the larger switch for the step at slow_hot
+   and rload for the spread: K 1.25 and step 12.41 dB on the form.

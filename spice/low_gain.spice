@@ -16,8 +16,8 @@ xcdecouple low_gain vss cap_cmim w=50u l=8u ; about 0.6 pF, 50 ohm at 5.25 GHz
 
 * load shunt at in2, about 24 ohm on at tt
 xcload in2 drain_load cap_cmim w=200u l=26.6u ; about 8 pF, 8 ohm at 2.44 GHz; a smaller one lowers low-gain k near 9.4 GHz at fast_cold
-xmload drain_load low_gain source_load vss sg13_lv_nmos w=48u l=0.13u ng=12 rfmode=1 ; about 13 ohm on at tt, 10 at fast_cold, 19 at slow_hot
-xrload source_load vss vss rppd w=30u l=1u b=0 ; about 11 ohm, so that the shunt stays above about 20 ohm at fast_cold, where less lowers low-gain k
+xmload drain_load low_gain source_load vss sg13_lv_nmos w=48u l=0.13u ng=12 rfmode=1 ; about 13 ohm on at tt and 19 at slow_hot, scaled from an 80 um switch
+xrload source_load vss vss rppd w=30u l=1u b=0 ; about 11 ohm, as a wider switch alone lowered low-gain k at fast_cold below 1
 xrbload low_gain_b drain_load vss rhigh w=0.5u l=6.65u b=0 ; about 20 kohm, drain at vdd when off, no current when on
 
 * gate shunt at gate1, about 66 ohm on at tt
