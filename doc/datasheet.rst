@@ -466,14 +466,14 @@ The sleep current row binds at the four corners above. Outside CI,
 ``make enable_records`` ran the enable on the extracted core at the
 conditions the corners leave out (crossings record, section Enable). At ff,
 1.32 V and 85 C with bcs passives and code 7, where leakage is highest and
-every bank bit is on, the sleep current is 2.50 uA, against the 10 uA that
-it is held to there, and the wake-up takes 224.2 ns. With en held low while
+every bank bit is on, the sleep current is 2.51 uA, against the 10 uA that
+it is held to there, and the wake-up takes 222.5 ns. With en held low while
 the supply ramps from 0 V over 1 ms, and raised 1 us after the ramp, the
-sleep current is 0.062, 0.0014, 0.169 and 0.033 uA and the wake-up takes
-285.5, 373.1, 354.9 and 228.0 ns at tt, slow_cold, slow_hot and fast_cold
-(codes 3, 1, 1 and 5). With a tone of -40 dBm at 5.25 GHz applied through
-the wake-up at tt (code 3), the gain is within 1 dB of its final 18.26 dB
-203.9 ns after en crosses vdd/2, before the wake-up figure of 276.7 ns.
+sleep current is 0.062, 0.0015, 0.170 and 0.033 uA and the wake-up takes
+277.4, 360.4, 345.5 and 219.9 ns at tt, slow_cold, slow_hot and fast_cold
+(codes 3, 2, 2 and 5). With a tone of -40 dBm at 5.25 GHz applied through
+the wake-up at tt (code 3), the gain is within 1 dB of its final 17.09 dB
+197.9 ns after en crosses vdd/2, before the wake-up figure of 275.2 ns.
 
 Gain modes
 ----------
@@ -513,7 +513,18 @@ and out2 stay within 10 mV of the running operating point in the new mode.
 Into low gain it takes 43.1, 53.9, 51.2 and 34.3 ns and back into high gain
 170.4, 141.1, 165.3 and 159.8 ns at tt, slow_cold, slow_hot and fast_cold
 (codes 3, 2, 2 and 5, row 1000 ns). The way back is the slower one, because
-each drain bias resistor recharges its 8 pF or 3 pF capacitor.
+each drain bias resistor recharges its 8 pF or 3 pF capacitor. The RF gain
+settles sooner than the nodes: with a -40 dBm tone at 5.25 GHz through a
+mode change at tt (code 3, ``make mode_gain``, crossings record, section Gain
+through a mode change) the gain is within 1 dB of its final 2.43 dB
+11.4 ns after low_gain crosses vdd/2, and within 1 dB of its final 17.07 dB
+3.4 ns after it crosses back.
+
+At the crossings of supply, temperature and process that the corners leave
+out (``make crossings``, crossings record) every low-gain row holds: the step
+is at least 11.07 dB (2.44 GHz, fast_hot_low), low-gain S11 at most -8.25 dB,
+K at least 1.87, NF at most 12.96 dB, the compression at most 0.79 dB and
+the mode change at most 225.5 ns.
 
 The Verilog-A model covers the high-gain mode only. It has no low_gain
 port, and it is fitted with low_gain low.
@@ -570,16 +581,18 @@ Assembly
 
 Every row is taken with the pads at the die and no bond wire. ``make
 assembly`` ran the sparam testbench on the extracted core at the four
-corners (codes 3, 1, 1 and 5) with an ideal inductor in series between each
+corners (codes 3, 2, 2 and 5) with an ideal inductor in series between each
 50 ohm port and its pad (crossings record, section Assembly). Every row holds
 at every corner with 0.5 nH and with 1 nH, so flip-chip bumps and bond wires
 of up to 1 nH on both RF pads keep the specification. With 1 nH, S11 in the
-5.2 GHz band at fast_cold is only 0.12 dB inside its limit. A 1.8 pF
-capacitor in series with the input on the board, between the source and the
-wire, widens that to 1.72 dB and keeps every other row.
+5.2 GHz band at fast_cold is only 0.23 dB inside its limit, and S21 at
+5.25 GHz at slow_cold 0.61 dB above it. A 1.8 pF capacitor in series with
+the input on the board, between the source and the wire, widens the S11
+margin in the 5.2 GHz band to 2.88 dB and keeps every other row, but S11 in
+the 2.4 GHz band at slow_cold then comes to -7.74 dB.
 
 .. list-table:: Worst figure over the four corners with bond wires,
-   extracted core, codes 3, 1, 1 and 5
+   extracted core, codes 3, 2, 2 and 5
    :header-rows: 1
 
    * - assembly
@@ -588,26 +601,27 @@ wire, widens that to 1.72 dB and keeps every other row.
      - S11 5.15 to 5.35 GHz, highest
      - K, lowest
    * - pads at the die (the rows)
-     - 13.98 dB, 5.25 GHz, slow_cold
-     - -12.91 dB, slow_cold
-     - -12.40 dB, fast_cold
-     - 1.71
+     - 12.81 dB, 5.25 GHz, slow_cold
+     - -10.94 dB, slow_cold
+     - -14.62 dB, slow_cold
+     - 1.86
    * - 0.5 nH at each pad
-     - 13.20 dB, 5.25 GHz, slow_cold
-     - -14.80 dB, slow_cold
-     - -9.06 dB, fast_cold
-     - 1.71
+     - 11.90 dB, 5.25 GHz, slow_cold
+     - -12.69 dB, slow_cold
+     - -9.83 dB, fast_cold
+     - 1.86
    * - 1 nH at each pad
-     - 12.09 dB, 5.25 GHz, slow_cold
-     - -15.57 dB, fast_cold
-     - -7.12 dB, fast_cold
-     - 1.71
+     - 10.61 dB, 5.25 GHz, slow_cold
+     - -14.31 dB, slow_cold
+     - -7.23 dB, fast_cold
+     - 1.86
    * - 1 nH at each pad, 1.8 pF in series at the input
-     - 12.24 dB, 5.25 GHz, slow_cold
-     - -9.24 dB, slow_cold
-     - -8.72 dB, fast_cold
-     - 1.71
+     - 10.96 dB, 5.25 GHz, slow_cold
+     - -7.74 dB, slow_cold
+     - -9.88 dB, fast_cold
+     - 1.86
 
+The assemblies were run in high gain only.
 The wires were simulated without resistance or coupling between them. With
 the series capacitor rfin has no DC path to ground outside the core and
 settles where the leakage of its ESD diodes puts it.
