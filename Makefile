@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise function startup startup_slow startup_held enable isolation model
+BENCHES := sparam noise function startup startup_slow startup_held enable isolation model \
+  low_gain low_gain_noise low_gain_compression_2g44 low_gain_compression_5g25 mode_change
 TYPICAL := build/signoff/legwin.sim.typical
 
 .PHONY: all typical test pytest gds layout pex lef rules signoff trim finger crossings linearity enable_records mode_gain assembly plot png views datasheet cases clean

@@ -83,32 +83,38 @@ with the trim code used there.
 The plot is made by `make plot` from the sparam runs of the same signoff run.
 The three start-up runs are a 100 ns ramp, a 1 ms ramp, and a release of the
 reference from its zero-current state at full supply. The 30 fixed-seed
-mismatch samples at tt, code 3, on the extracted core give S21 of 18.34 to
-18.93 dB at 2.44 GHz and 17.79 to 18.55 dB at 5.25 GHz, and S11 of −20.56 to
-−19.12 dB and −19.14 to −17.15 dB in the two bands. The notch and power rows
+mismatch samples at tt, code 3, on the extracted core give S21 of 17.84 to
+18.44 dB at 2.44 GHz and 16.77 to 17.54 dB at 5.25 GHz, and S11 of −16.80 to
+−15.83 dB and −21.07 to −19.38 dB in the two bands. The notch and power rows
 bind at tt only. Both stretch rows are met: NF at 2.44 GHz is 3.43 dB against
-4 dB, and the band gains are 0.43 dB apart against 2 dB. The IIP3, P1dB and
+4 dB, and the band gains are 0.98 dB apart against 2 dB. The IIP3, P1dB and
 S21 error rows come from the Verilog-A model (model/legwin.va), which the
 model bench fits at each corner to the extracted core through its ports and
-then simulates. The transistor two-tone of `make linearity`, on the same
-extracted core, lies 0.10 to 0.22 dB above the model's IIP3 in seven of the
-eight bands and corners and 0.04 dB below it at 5.25 GHz at slow_hot. At the
-output P1dB at ff, 1.08 V and 85 C (code 5, extracted) no ESD diode conducts
-more than 0.002 uA.
-The records outside CI are in
-doc/crossings.rst: the crossings of supply, temperature and process outside
-the four corners (made on the core before the enable), the enable records of
-`make enable_records` (made on the present core), the transistor linearity of
-`make linearity` and the bond wire assemblies of `make assembly`. In that
-record (extracted core, codes 3, 1, 1 and 5) every row holds at every corner
-with a bond wire of 0.5 nH or 1 nH in series with each RF pad (with 1 nH, S11 in the 5.2 GHz band at fast_cold is −7.12 dB), and a
-1.8 pF series capacitor on the board at the input widens that to −8.72 dB.
-The datasheet, doc/datasheet.rst, gives every row at each corner, the
-curves, the trim codes, power over the supply and temperature range, the
-ESD protection, the views and the changes from the original design.
-`signoff/pending`, which CI prints, lists the items not met yet, and it is
-empty. `signoff run signoff/legwin.toml` ends SIGNOFF PASS, with all four
-faults caught.
+then simulates, with low_gain low. The low-gain rows (gain step, S11, K,
+\|delta\|, NF, compression and mode change) are transistor benches on the
+same extracted core with low_gain driven high, and the datasheet's section
+Gain modes gives both modes side by side.
+LINEARITY_SENTENCE
+The records outside CI are in doc/crossings.rst, all made on the present
+core: the crossings of supply, temperature and process outside the four
+corners (`make crossings`, every low-gain row met at every crossing), the
+enable records of `make enable_records`, the gain through a mode change of
+`make mode_gain`, the transistor linearity of `make linearity` and the bond
+wire assemblies of `make assembly`. In that last record (extracted core,
+codes 3, 2, 2 and 5) every row holds at every corner with a bond wire of
+0.5 nH or 1 nH in series with each RF pad (with 1 nH, S11 in the 5.2 GHz
+band at fast_cold is −7.23 dB), and a 1.8 pF series capacitor on the board
+at the input widens that to −9.88 dB but brings S11 in the 2.4 GHz band at
+slow_cold to −7.74 dB.
+The datasheet, doc/datasheet.rst, gives every row at each corner, both gain
+modes, the curves, the trim codes, power over the supply and temperature
+range, the ESD protection, the views and the changes from the original
+design. `signoff/pending`, which CI prints, lists the items not met yet: the
+stage 2 fault (M3 at twice its width), which the model's IIP3 row at
+5.25 GHz no longer catches since the low-gain block was drawn (its model
+IIP3 is −13.72 dBm at worst against the −14 dBm row). `signoff run
+signoff/legwin.toml` therefore ends SIGNOFF OPEN, with four of its five
+faults caught, and the design is not signed off until that miss is resolved.
 
 `signoff run signoff/legwin_core.toml` ends SIGNOFF PASS on the drawn core:
 zero DRC errors in the kit's deck, an LVS match of 81 devices and 16 ports,
@@ -155,7 +161,7 @@ and then keeps it over the whole supply and temperature range.
 
 ## Building and testing
 
-    make          # the nine benches at tt side by side, then signoff's table of them
+    make          # the fourteen benches at tt side by side, then signoff's table of them
     make test     # reducer and rule tests, the drawn core, its extraction, LEF and rule measures, then signoff run on every configuration
     make gds      # build/gds/legwin_core.gds from the layout scripts, and make pex
     make pex      # build/pex/legwin_core.spice, the extracted core with its ESD diodes, which the sign-off simulates
@@ -174,9 +180,10 @@ and then keeps it over the whole supply and temperature range.
     make views    # Touchstone files of the extracted core, build/legwin_CORNER.s2p
     make datasheet  # the datasheet's row tables and curves from the last signoff run
 
-`make` builds the GDS and the extracted netlist, runs the nine benches on the extracted core at tt in
-one `signoff sim` call and prints the table that signoff writes for it, with
-the trim code. On a clean clone it took 194 s of wall time and 599 s of CPU
+`make` builds the GDS and the extracted netlist, runs the fourteen benches on the extracted core at tt in
+one `signoff sim` call, the five of the low-gain mode among them, and prints
+the table that signoff writes for it, with the trim code. On a clean clone,
+before the low-gain benches, it took 194 s of wall time and 599 s of CPU
 time on 8 cores, with other simulations sharing the machine.
 
 `.ci/run` installs the Python requirements, runs `make test` and prints
@@ -200,7 +207,7 @@ items stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 |---|---|
 | spice/ | the core and its blocks, one subcircuit a file, inductors, trim table |
 | layout/ | KLayout scripts of the drawn core, one a block, and the script that assembles them |
-| benches/ | ngspice decks for sparam, noise, function, the three start-up runs, enable, isolation, the two-tone and single-tone runs; block benches in benches/blocks/, the model bench's decks in benches/model/, the enable records' decks in benches/records/ |
+| benches/ | ngspice decks for sparam, noise, function, the three start-up runs, enable, isolation, the low-gain mode (low_gain, its noise and compression, the mode change), the two-tone and single-tone runs; block benches in benches/blocks/, the model bench's decks in benches/model/, the enable records' decks in benches/records/ |
 | model/ | the Verilog-A model, legwin.va, and its fitting bench |
 | reducers/ | Python reducers from ngspice output to figures |
 | tests/ | reducer tests, their inputs in tests/cases/, planted faults in tests/faults/ |
