@@ -94,7 +94,8 @@ then simulates, with low_gain low. The low-gain rows (gain step, S11, K,
 \|delta\|, NF, compression and mode change) are transistor benches on the
 same extracted core with low_gain driven high, and the datasheet's section
 Gain modes gives both modes side by side.
-LINEARITY_SENTENCE
+The transistor two-tones and single tones of `make linearity` are recorded in
+doc/crossings.rst beside the model's figures.
 The records outside CI are in doc/crossings.rst, all made on the present
 core: the crossings of supply, temperature and process outside the four
 corners (`make crossings`, every low-gain row met at every crossing), the
