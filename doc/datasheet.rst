@@ -236,9 +236,8 @@ signoff/legwin.toml``, which fits the model at each corner to the extracted
 core and then simulates it. The transistor figures are from the two-tone runs
 of ``make linearity`` at -34 dBm available per tone (Crossings, section
 Transistor linearity), on the same extracted core with the same codes. The
-transistors lie 0.10 to 0.22 dB above the model's IIP3 in seven of the eight
-bands and corners and 0.04 dB below it at 5.25 GHz at slow_hot, so the model
-overstates IIP3 by 0.04 dB at most.
+transistors lie 0.00 to 0.40 dB above the model's IIP3 in the eight bands and
+corners, so the model does not overstate IIP3 there.
 
 .. list-table:: IIP3 and P1dB, Verilog-A model and extracted core
    :header-rows: 1
@@ -251,40 +250,40 @@ overstates IIP3 by 0.04 dB at most.
      - P1dB at 2.44 GHz, model
      - P1dB at 5.25 GHz, model
    * - tt, code 3
-     - -9.07 dBm
-     - -8.88 dBm
-     - -11.26 dBm
-     - -11.17 dBm
-     - -18.36 dBm
-     - -20.30 dBm
-   * - slow_cold, code 1
-     - -8.61 dBm
-     - -8.39 dBm
-     - -12.00 dBm
-     - -11.85 dBm
-     - -17.90 dBm
-     - -20.87 dBm
-   * - slow_hot, code 1
-     - -10.57 dBm
-     - -10.44 dBm
-     - -11.15 dBm
-     - -11.19 dBm
-     - -19.72 dBm
-     - -20.18 dBm
+     - -8.53 dBm
+     - -8.32 dBm
+     - -11.24 dBm
+     - -11.11 dBm
+     - -17.84 dBm
+     - -20.29 dBm
+   * - slow_cold, code 2
+     - -7.97 dBm
+     - -7.80 dBm
+     - -12.44 dBm
+     - -12.04 dBm
+     - -17.30 dBm
+     - -21.25 dBm
+   * - slow_hot, code 2
+     - -9.95 dBm
+     - -9.90 dBm
+     - -11.06 dBm
+     - -11.06 dBm
+     - -19.16 dBm
+     - -20.10 dBm
    * - fast_cold, code 5
-     - -7.18 dBm
-     - -7.02 dBm
-     - -11.46 dBm
-     - -11.30 dBm
-     - -16.57 dBm
-     - -20.44 dBm
+     - -6.79 dBm
+     - -6.54 dBm
+     - -11.39 dBm
+     - -11.08 dBm
+     - -16.14 dBm
+     - -20.38 dBm
 
 Every power is the available power of one tone from the 50 ohm source. P1dB
 is input-referred, from the model's single-tone sweep in 1 dB steps. The
 model is fitted to the transistors' compression, so P1dB lies about 9.3 dB
-below its IIP3, as for a cubic. The thinnest margin is IIP3 at 2.44 GHz at
-slow_hot, 1.43 dB above the specification's -12 dBm on the model, and at
-5.25 GHz it is 2.00 dB above -14 dBm at slow_cold.
+below its IIP3, as for a cubic. The thinnest margin is IIP3 at 5.25 GHz at
+slow_cold, 1.56 dB above the specification's -14 dBm on the model, and at
+2.44 GHz it is 2.05 dB above -12 dBm at slow_hot.
 
 The model's two-tone took 0.9 s of CPU at tt, code 3, against 493 s for the
 transistor two-tone of the extracted core, about 580 times less. Both ran at
@@ -295,19 +294,19 @@ simulations shared the machine, and the times are user and system time of
 each ngspice process. This is a record, not a gate.
 
 At ff, 1.08 V and 85 C with bcs passives (the crossing fast_hot_low, code 5)
-a single tone on the transistors gives an input P1dB of -19.68 dBm at
-2.44 GHz and -21.18 dBm at 5.25 GHz, and an output P1dB of -2.59 and
--3.43 dBm (``make linearity``, extracted core). Both input figures are below
-the model's -18.36 and -20.30 dBm at tt, as they are at slow_hot on the
-model, because the supply is 1.08 V. The bank does not limit them. At code 5
-bit 1 is off, and its switch drain stays at 0.48 V or above up to -4 dBm
-available at 2.44 GHz (3.65 dBm into the load) and at 0.82 V or above at
-5.25 GHz, so it never comes near forward bias.
+a single tone on the transistors gives an input P1dB of -19.23 dBm at
+2.44 GHz and -20.66 dBm at 5.25 GHz, and an output P1dB of -2.66 and
+-4.09 dBm (``make linearity``, extracted core). Both input figures are below
+the model's -17.84 and -20.29 dBm at tt, as they are at slow_hot on the
+model, because the supply is 1.08 V. The bank does not limit them. At code 5 bit 1 is off, and
+its switch drain stays at 0.485 V or above up to -4 dBm available at
+2.44 GHz (3.56 dBm into the load) and at 0.844 V or above at 5.25 GHz, so it
+never comes near forward bias.
 
 The same runs record the ESD diodes. At the first step past the input P1dB
-the largest conduction current of any diode is 0.0013 uA (rfout to vss at
-2.44 GHz, -1.30 dBm into the load, 0.29 V forward), and up to the last step
-at -4 dBm available it stays below 2.1 uA, so the diodes neither load the
+the largest conduction current of any diode is 0.0009 uA (rfout to vss at
+2.44 GHz, -1.70 dBm into the load, 0.28 V forward), and up to the last step
+at -4 dBm available it stays below 1.6 uA, so the diodes neither load the
 output nor limit the compression.
 
 Curves
@@ -487,8 +486,9 @@ about 66 ohm at gate1 behind L3 (3 pF, 26 um and 41 ohm), which damps gate
 1's peaking so that the input match holds. An sg13_lv inverter in the core
 makes low_gain_b, which holds each off switch's drain at vdd through
 20 kohm, so no DC current flows in either mode or in sleep. In sleep en_b
-opens the inverter's pull-up. low_gain may be changed at any time, with en
-high or low, and needs no sequence with the supply, en or trim[2:0].
+opens the inverter's pull-up. low_gain may be changed at any time while the
+amplifier runs, and needs no sequence with trim[2:0]. A change of low_gain
+in sleep was not simulated.
 
 The table below is generated from the benches' own figures of the run of
 ``signoff run signoff/legwin.toml`` that the section Results at each corner
@@ -508,12 +508,25 @@ fast_cold. A resistive step costs about as much noise figure as it takes
 gain, so the low-gain NF is 7.74 to 12.50 dB (row 14 dB). The radio selects
 low gain only when the signal stands well above sensitivity.
 
+The low-gain input P1dB of the transistors, from the stepped single tones of
+``make linearity`` (crossings record, section Transistor linearity), is
+-7.10 / -2.86 dBm at tt (2.44 / 5.25 GHz, code 3), -6.63 / 1.78 dBm at
+slow_cold and -8.57 / -5.10 dBm at slow_hot (code 2), -5.81 / -1.11 dBm at
+fast_cold (code 5), and lowest at ff, 1.08 V and 85 C (fast_hot_low, code 5)
+with -9.11 / -5.63 dBm. That is 10.7 / 17.4 dB above the model's high-gain
+P1dB at tt, and 10.1 / 15.0 dB above the transistors' high-gain P1dB at
+fast_hot_low (-19.23 / -20.66 dBm). The low-gain transistor
+two-tone at tt (code 3) with tones of -24 and -18 dBm gives an IIP3 of 2.53
+and 2.53 dBm at 2.44 GHz and 6.42 and 6.71 dBm at 5.25 GHz, with IM3 slopes
+of 2.97 and 2.89.
+
 The mode change is timed from low_gain crossing vdd/2 until in1, out1, in2
 and out2 stay within 10 mV of the running operating point in the new mode.
 Into low gain it takes 43.1, 53.9, 51.2 and 34.3 ns and back into high gain
 170.4, 141.1, 165.3 and 159.8 ns at tt, slow_cold, slow_hot and fast_cold
-(codes 3, 2, 2 and 5, row 1000 ns). The way back is the slower one, because
-each drain bias resistor recharges its 8 pF or 3 pF capacitor. The RF gain
+(codes 3, 2, 2 and 5, row 1000 ns). The way back is the slower one, about
+the time constant of the 20 kohm drain bias resistor and the 8 pF load shunt
+capacitor (160 ns), which it recharges. The RF gain
 settles sooner than the nodes: with a -40 dBm tone at 5.25 GHz through a
 mode change at tt (code 3, ``make mode_gain``, crossings record, section Gain
 through a mode change) the gain is within 1 dB of its final 2.43 dB

@@ -1215,6 +1215,25 @@ Whole CI with the ESD diodes
    the benches of the low-gain mode still to come. The two-core time was
    not measured again.
 
+Whole CI with the low-gain mode
+   The mode adds five benches to ``signoff run signoff/legwin.toml`` and one
+   fault. In the whole run their ngspice runs at the four corners spanned
+   15.7 minutes for the compression at 5.25 GHz, 8.7 for the compression at
+   2.44 GHz, 2.8 for the mode change, 1.7 for low_gain (two S-parameter runs
+   a corner) and 0.3 for the low-gain noise, read from the times of their
+   run folders while other simulations shared the machine. The fault adds
+   one ``make gds`` and the low_gain bench at the four corners.
+   ``.ci/run`` on a clean clone with an empty HOME took 1,315 s of wall time
+   and 4,485 s (74.8 minutes) of CPU time on 8 cores, while ``make
+   linearity`` ran five simulations beside it, so the wall time is longer
+   than on a quiet machine. It passed 361 tests, ended SIGNOFF OPEN on
+   signoff/legwin.toml (43 of 43 rows, 4 of 5 faults, the stage 2 fault
+   listed on signoff/pending) and SIGNOFF PASS on signoff/legwin_core.toml
+   (2 of 2 rows, 1 of 1 fault and the LEF check). That is inside the 180
+   CPU-minutes budgeted for CI. The two-core time was not measured again; at
+   the CPU time above it should be about 40 minutes, an estimate and not a
+   run.
+
 Failures and fixes
 ------------------
 

@@ -94,8 +94,12 @@ then simulates, with low_gain low. The low-gain rows (gain step, S11, K,
 \|delta\|, NF, compression and mode change) are transistor benches on the
 same extracted core with low_gain driven high, and the datasheet's section
 Gain modes gives both modes side by side.
-The transistor two-tones and single tones of `make linearity` are recorded in
-doc/crossings.rst beside the model's figures.
+The transistor two-tone of `make linearity`, on the same extracted core, lies
+0.00 to 0.40 dB above the model's IIP3 in the eight bands and corners. In low
+gain the transistors' input P1dB is −7.10 / −2.86 dBm at tt (2.44 / 5.25 GHz,
+code 3) and lowest at ff, 1.08 V and 85 C (fast_hot_low, code 5) with
+−9.11 / −5.63 dBm, and the low-gain IIP3 at tt is 2.53 / 6.42 dBm. At the
+output P1dB at fast_hot_low no ESD diode conducts more than 0.001 uA.
 The records outside CI are in doc/crossings.rst, all made on the present
 core: the crossings of supply, temperature and process outside the four
 corners (`make crossings`, every low-gain row met at every crossing), the
@@ -190,8 +194,8 @@ time on 8 cores, with other simulations sharing the machine.
 `.ci/run` installs the Python requirements, runs `make test` and prints
 `signoff/pending`, its wall time and its CPU time (user and system time of
 itself and its children). On a clean clone with an empty HOME it took
-730 s of wall time and 3,939 s of CPU time on 8 cores, with no other
-simulation on the machine. Before the enable benches it took
+1,315 s of wall time and 4,485 s of CPU time on 8 cores, while `make
+linearity` ran five simulations beside it. Before the enable benches it took
 1,753 s with 3,151 s of CPU time on two cores (`taskset -c 0,1`), which was
 not measured again.
 
