@@ -285,12 +285,11 @@ below its IIP3, as for a cubic. The thinnest margin is IIP3 at 5.25 GHz at
 slow_cold, 1.56 dB above the specification's -14 dBm on the model, and at
 2.44 GHz it is 2.05 dB above -12 dBm at slow_hot.
 
-The model's two-tone took 0.9 s of CPU at tt, code 3, against 493 s for the
-transistor two-tone of the extracted core, about 580 times less. Both ran at
+The model's two-tone took 0.8 s of CPU at tt, code 3, against 486 s for the
+transistor two-tone of the extracted core, about 600 times less. Both ran at
 2.44 GHz over 150 ns with a 5 ps step, the transistors with -34 dBm per tone
 and the model with the -30 dBm of its bench, one after the other in one run of
-``scripts/twotone_cpu.py`` (the last step of ``make linearity``), while other
-simulations shared the machine, and the times are user and system time of
+``scripts/twotone_cpu.py`` (the last step of ``make linearity``), and the times are user and system time of
 each ngspice process. This is a record, not a gate.
 
 At ff, 1.08 V and 85 C with bcs passives (the crossing fast_hot_low, code 5)
