@@ -347,10 +347,7 @@ of 17 mW, which applies at typical only. Over the supply and temperature range
 the power of the tt process was recorded at the four crossings of the
 crossings record (Crossings, section Whole LNA), made by ``make crossings``
 with ``signoff run build/crossings/crossings.toml --only spec`` on the
-extracted core as it was before the enable was added, from the held start-up
-testbench with code 3. The crossings were not run again with the enable in,
-whose devices are off or fully on while the amplifier runs. The power at tt
-reads 13.60 mW with and without it.
+present extracted core, from the held start-up testbench with code 3.
 
 .. list-table:: Supply power of the tt process
    :header-rows: 1
@@ -369,7 +366,7 @@ reads 13.60 mW with and without it.
      - ``make crossings``, code 3
    * - 1.08 V
      - 85 C
-     - 13.06 mW
+     - 13.05 mW
      - ``make crossings``, code 3
    * - 1.32 V
      - -40 C
@@ -377,10 +374,10 @@ reads 13.60 mW with and without it.
      - ``make crossings``, code 3
    * - 1.32 V
      - 85 C
-     - 20.30 mW
+     - 20.29 mW
      - ``make crossings``, code 3
 
-The highest power recorded is 20.30 mW at 1.32 V and 85 C. It is above 17 mW,
+The highest power recorded is 20.29 mW at 1.32 V and 85 C. It is above 17 mW,
 but it misses no row of the specification, which bounds power at typical only.
 The crossings do not record the power of the ss and ff processes.
 
