@@ -44,7 +44,7 @@ meas ac peak2 max_at transfer2
 let peak1_ghz = peak1 / 1e9
 let peak2_ghz = peak2 / 1e9
 * l3 and l4 as in spice/legwin.spice
-let l3_nh = 3.7
+let l3_nh = 3.4
 let l4_nh = 1.5
 let gate1_pf = 1e3 / ((2 * pi * peak1_ghz)^2 * l3_nh)
 let gate2_pf = 1e3 / ((2 * pi * peak2_ghz)^2 * l4_nh)
