@@ -52,6 +52,7 @@ Ports
      - RF input
      - 50 ohm source through its pad. DC is blocked inside by CCin (6 pF).
        An ESD diode goes to vdd and one to vss (section ESD protection).
+       The largest input of each mode is in section Gain modes.
    * - rfout
      - RF output
      - 50 ohm load through its pad. It sits at 0 V DC through L1, and has the
@@ -73,7 +74,8 @@ Ports
      - 1.08 to 1.32 V, at most 1 nH and 0.5 ohm from the supply source.
    * - vss
      - ground
-     - 0 V and substrate.
+     - 0 V and substrate, joined directly to the ground of both RF ports and
+       of the supply (section Operating conditions).
 
 .. list-table:: Ports of ``legwin_core`` (spice/legwin_core.spice)
    :header-rows: 1
@@ -127,10 +129,18 @@ The supply range is 1.08 to 1.32 V (1.2 V nominal) and the temperature range
 is -40 to 85 C. Both RF ports are 50 ohm, and each pad is taken as 100 fF to
 vss, an estimate, because the kit's bondpad model has no capacitance. The
 supply is characterised through 1 nH and 0.5 ohm in series, the largest supply
-impedance that may be placed between the supply source and vdd. In every
-testbench the trim pins and en are driven from the supply or vss through
-1 kohm, and en moves with 100 ps edges where it moves. Every figure outside
-the section Enable is taken with en high.
+impedance that may be placed between the supply source and vdd.
+
+Every figure is taken with vss joined directly to the ground of both RF
+ports and of the supply. Inductance between vss and that ground takes K
+below 1, so vss must reach it with as little inductance as the assembly
+allows. L1, the C2 bank and stage 1's sources return to vss, so the output
+current flows back through any ground inductance into the input loop, and
+with K below 1 some source or load impedance makes the amplifier oscillate.
+
+In every testbench the trim pins and en are driven from the supply or vss
+through 1 kohm, and en moves with 100 ps edges where it moves. Every figure
+outside the section Enable is taken with en high.
 
 .. list-table:: Characterisation corners
    :header-rows: 1
@@ -331,6 +341,10 @@ the largest conduction current of any diode is 0.0009 uA (rfout to vss at
 at -4 dBm available it stays below 1.6 uA, so the diodes neither load the
 output nor limit the compression.
 
+The single tones of this record go past the largest input of section Gain
+modes. They locate the compression and the diodes' conduction, not an
+input that the amplifier may take.
+
 Curves
 ------
 
@@ -514,6 +528,13 @@ opens the inverter's pull-up. low_gain may be changed at any time while the
 amplifier runs, and needs no sequence with trim[2:0]. A change of low_gain
 in sleep was not simulated.
 
+The largest input is -20 dBm available in high gain and -10 dBm in low gain.
+A stronger input drives the off bank switches beyond the sg13_lv voltage
+rating, so low gain must be selected above -20 dBm. The drain of an off
+switch of the C2 bank is held at vdd through its pull-up (section Band
+trim) and swings with the bank node, so its drain-source and drain-gate
+voltages grow with the input.
+
 The table below is generated from the benches' own figures of the run of
 ``signoff run signoff/legwin.toml`` that the section Results at each corner
 gives, on the extracted macro, each corner with its trim code. The high-gain
@@ -623,19 +644,24 @@ towards vdd, and the pins sit at 0 V DC in every mode.
 Assembly
 --------
 
-Every row is taken with the pads at the die and no bond wire. ``make
-assembly`` ran the sparam testbench at the four corners with an ideal
-inductor in series between each 50 ohm port and its pad (Crossings, section
-Assembly), and ran it once more without the inductors as its reference. It
-was run on the extracted core with the lumped Q = 10 inductors and codes 3,
-2, 2 and 5, and has not been rerun on the macro. On that core every row held
-at every corner with 0.5 nH and with 1 nH, so flip-chip bumps and bond wires
-of up to 1 nH on both RF pads kept the specification. With 1 nH, S11 in the
-5.2 GHz band at fast_cold was only 0.23 dB inside its limit, and S21 at
-5.25 GHz at slow_cold 0.61 dB above it. A 1.8 pF capacitor in series with
-the input on the board, between the source and the wire, widened the S11
-margin in the 5.2 GHz band to 2.88 dB and kept every other row, but S11 in
-the 2.4 GHz band at slow_cold then came to -7.74 dB.
+Every row is taken with the pads at the die and no bond wire. On the macro
+a bond wire of 0.5 nH at each RF pad takes S11 in the 5.2 GHz band above
+-7 dB at fast_cold, and 1 nH does so at every corner, so the RF pads must be
+connected at the die.
+
+The record below is of the earlier core. ``make assembly`` ran the sparam
+testbench at the four corners with an ideal inductor in series between each
+50 ohm port and its pad (Crossings, section Assembly), the wires on the RF
+pads alone and vss joined directly, and ran it once more without the
+inductors as its reference. It was run on the extracted core with the lumped
+Q = 10 inductors and codes 3, 2, 2 and 5, and has not been rerun on the
+macro. On that core every row held at every corner with 0.5 nH and with
+1 nH. With 1 nH, S11 in the 5.2 GHz band at fast_cold was only 0.23 dB
+inside its limit, and S21 at 5.25 GHz at slow_cold 0.61 dB above it. A
+1.8 pF capacitor in series with the input on the board, between the source
+and the wire, widened the S11 margin in the 5.2 GHz band to 2.88 dB and kept
+every other row, but S11 in the 2.4 GHz band at slow_cold then came to
+-7.74 dB.
 
 .. list-table:: Worst figure over the four corners with bond wires,
    extracted core with lumped Q = 10 inductors, codes 3, 2, 2 and 5, not
@@ -846,7 +872,9 @@ What is not modelled
 --------------------
 
 Bond wires are simulated only as the ideal inductors of the section
-Assembly, and no ESD event is simulated (section ESD protection).
+Assembly, on the earlier core. No bench places an impedance in vss
+(section Operating conditions) or reads device voltages (section Gain
+modes), and no ESD event is simulated (section ESD protection).
 The spirals are modelled from their geometry (section Spirals), with no EM
 solve. The model leaves out the proximity effect between turns, current
 crowding at the corners, the shielding or loss of the tie strips and of the

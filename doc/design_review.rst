@@ -486,3 +486,9 @@ model for every mode and are not covered here.
      - The project's wide-line measure on build/gds/legwin.gds in ``make
        rules``, clean, and the spiral lines of spice/legwin.spice, all at
        s = 5 um.
+   * - S6
+     - The macro's documents kept the earlier core's bond wires, left vss's
+       ground unstated and gave no largest input.
+     - high
+     - Pads at the die, vss joined directly, low gain above -20 dBm.
+     - Datasheet, Assembly, Operating conditions, Gain modes; no bench.

@@ -123,9 +123,11 @@ not been rerun on the macro. In that linearity record the transistor
 two-tone lies 0.00 to 0.40 dB above the model's IIP3 in the eight bands and
 corners, and in low gain the transistors' input P1dB is −7.10 / −2.86 dBm
 at tt (2.44 / 5.25 GHz, code 3) and lowest at ff, 1.08 V and 85 C
-(fast_hot_low, code 5) with −9.11 / −5.63 dBm. In the assembly record every
-row holds at every corner with a bond wire of 0.5 nH or 1 nH in series with
-each RF pad.
+(fast_hot_low, code 5) with −9.11 / −5.63 dBm. The assembly record, where
+every row held at every corner with a bond wire of 0.5 nH or 1 nH in series
+with each RF pad, holds for that core alone. On the macro 0.5 nH at each RF
+pad takes S11 in the 5.2 GHz band above −7 dB at fast_cold, and 1 nH does
+so at every corner, so the RF pads must be connected at the die.
 The datasheet, doc/datasheet.rst, gives every row at each corner, both gain
 modes, the curves, the trim codes, the spirals, power over the supply and
 temperature range, the ESD protection, the views and the changes from the
@@ -173,13 +175,22 @@ The layout picture is written by `make png`.
 
 | port | type | level | notes |
 |---|---|---|---|
-| rfin | RF input | DC blocked by CCin | 50 ohm source, 100 fF pad, ESD diodes to vdd and vss (87.5 fF) |
-| rfout | RF output | 0 V DC through L1 | 50 ohm load, 100 fF pad, ESD diodes to vdd and vss (88.8 fF) |
+| rfin | RF input | DC blocked by CCin | 50 ohm source, 100 fF pad at the die, ESD diodes to vdd and vss (87.5 fF); at most −20 dBm available in high gain and −10 dBm in low gain |
+| rfout | RF output | 0 V DC through L1 | 50 ohm load, 100 fF pad at the die, ESD diodes to vdd and vss (88.8 fF) |
 | trim[2:0] | static digital | vss or vdd | C2 bank code, binary, trim[2] is the MSB |
 | en | digital | vss or vdd, 1.2 V CMOS | high runs the amplifier, low puts it to sleep; no pull resistor |
 | low_gain | digital | vss or vdd, 1.2 V CMOS | high selects the low-gain mode, static; no pull resistor |
 | vdd | supply | 1.08 to 1.32 V | 1.2 V nominal, at most 1 nH and 0.5 ohm from the supply source |
-| vss | ground | 0 V | substrate |
+| vss | ground | 0 V | substrate, joined directly to the ground of both RF ports and of the supply |
+
+Every figure is taken with vss joined in this way. Inductance between vss
+and that ground takes K below 1, because L1, the C2 bank and stage 1's
+sources return to vss, so vss must reach it with as little inductance as
+the assembly allows; no bench places an impedance in vss. An input above
+the largest one in the rfin row drives the C2 bank's off switches beyond
+the sg13_lv voltage rating, so low gain must be selected above −20 dBm; no
+bench looks at device voltages. The datasheet gives both in its sections
+Operating conditions and Gain modes.
 
 The pins are the macro's, each labelled on metal at an edge of the core in
 the gaps between the spirals: vdd on Metal3 along the lower edge, rfin on
