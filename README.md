@@ -264,12 +264,16 @@ itself and its children). `make test` runs the three configurations side by
 side. On a clean clone of the macro with an empty HOME it took 1,368 s of
 wall time and 7,751 s of CPU time on 8 cores, with no other simulation on
 the machine, passed 449 tests and ended SIGNOFF PASS on all three
-configurations. The present commit, which changes only comments, the fault
-patches' context, the records' scripts and their tests, passed the same way
+configurations. The last design change, to comments, the fault patches'
+context, the records' scripts and their tests, passed the same way
 (452 tests) in 1,853 s with 8,527 s of CPU time on six cores
-(`taskset -c 2-7`) while a two-core rehearsal held the other two. The two-core rehearsal (`taskset -c 0,1`, clean clone of the commit before,
-empty HOME) passed the same way in 4,255 s of wall time with 8,301 s of CPU
-time, inside CI's 120 minutes.
+(`taskset -c 2-7`) while a two-core rehearsal held the other two. The
+two-core rehearsal (`taskset -c 0,1`, clean clone of the commit before the
+last design change, empty HOME) passed the same way in 4,255 s of wall time
+with 8,301 s of CPU time, inside CI's 120 minutes. The change after the last
+design change, to the README, the datasheet and the design review alone,
+passed the same way (452 tests) in 1,072 s of wall time with 5,379 s of CPU
+time on 8 cores, with no other simulation on the machine.
 
 The project needs ngspice 45, OpenVAF, KLayout with the kit's PCells, the IHP SG13G2
 kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`
