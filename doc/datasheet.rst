@@ -137,6 +137,9 @@ below 1, so vss must reach it with as little inductance as the assembly
 allows. L1, the C2 bank and stage 1's sources return to vss, so the output
 current flows back through any ground inductance into the input loop, and
 with K below 1 some source or load impedance makes the amplifier oscillate.
+This rests on sparam runs of the extracted macro at the four corners (codes
+3, 1, 1 and 6) with an inductor between vss and that ground, which are not
+kept as a record.
 
 In every testbench the trim pins and en are driven from the supply or vss
 through 1 kohm, and en moves with 100 ps edges where it moves. Every figure
@@ -533,7 +536,11 @@ A stronger input drives the off bank switches beyond the sg13_lv voltage
 rating, so low gain must be selected above -20 dBm. The drain of an off
 switch of the C2 bank is held at vdd through its pull-up (section Band
 trim) and swings with the bank node, so its drain-source and drain-gate
-voltages grow with the input.
+voltages grow with the input. The limits rest on single tones at 2.44 GHz
+and 1.32 V on the extracted macro, at ff and -40 C with code 6 and at tt and
+85 C with code 3, against the rating that the SG13G2 process specification
+gives for VGS, taken here for VDS and VGD, and those runs are not kept as a
+record.
 
 The table below is generated from the benches' own figures of the run of
 ``signoff run signoff/legwin.toml`` that the section Results at each corner
@@ -647,21 +654,23 @@ Assembly
 Every row is taken with the pads at the die and no bond wire. On the macro
 a bond wire of 0.5 nH at each RF pad takes S11 in the 5.2 GHz band above
 -7 dB at fast_cold, and 1 nH does so at every corner, so the RF pads must be
-connected at the die.
+connected at the die. This rests on sparam runs of the extracted macro with
+codes 3, 1, 1 and 6 and an ideal inductor between each port and its pad,
+which are not kept as a record: ``make assembly`` has not been rerun on the
+macro.
 
 The record below is of the earlier core. ``make assembly`` ran the sparam
 testbench at the four corners with an ideal inductor in series between each
 50 ohm port and its pad (Crossings, section Assembly), the wires on the RF
 pads alone and vss joined directly, and ran it once more without the
 inductors as its reference. It was run on the extracted core with the lumped
-Q = 10 inductors and codes 3, 2, 2 and 5, and has not been rerun on the
-macro. On that core every row held at every corner with 0.5 nH and with
-1 nH. With 1 nH, S11 in the 5.2 GHz band at fast_cold was only 0.23 dB
-inside its limit, and S21 at 5.25 GHz at slow_cold 0.61 dB above it. A
-1.8 pF capacitor in series with the input on the board, between the source
-and the wire, widened the S11 margin in the 5.2 GHz band to 2.88 dB and kept
-every other row, but S11 in the 2.4 GHz band at slow_cold then came to
--7.74 dB.
+Q = 10 inductors and codes 3, 2, 2 and 5. On that core every row held at
+every corner with 0.5 nH and with 1 nH. With 1 nH, S11 in the 5.2 GHz band
+at fast_cold was only 0.23 dB inside its limit, and S21 at 5.25 GHz at
+slow_cold 0.61 dB above it. A 1.8 pF capacitor in series with the input on
+the board, between the source and the wire, widened the S11 margin in the
+5.2 GHz band to 2.88 dB and kept every other row, but S11 in the 2.4 GHz
+band at slow_cold then came to -7.74 dB.
 
 .. list-table:: Worst figure over the four corners with bond wires,
    extracted core with lumped Q = 10 inductors, codes 3, 2, 2 and 5, not

@@ -1805,3 +1805,30 @@ Load shunt and the low-gain K
    over the corners more than rppd's. The load shunt is a 48 um switch and
    an 11 ohm rload (30 by 1 um), the larger switch for the step at slow_hot
    and rload for the spread: K 1.25 and step 12.41 dB on the form.
+
+Bond wires at the macro's RF pads
+   The spirals took most of the S11 margin in the 5.2 GHz band, so a series
+   wire between a port and its pad moves the input match out of its row on
+   the macro, where the earlier core with lumped Q = 10 inductors held it
+   (Crossings, section Assembly). The sparam runs with an ideal inductor at
+   each port (extracted macro, codes 3, 1, 1 and 6) are not kept as a
+   record. No change of the circuit was made: the datasheet's section
+   Assembly requires the RF pads at the die.
+
+Inductance in vss
+   L1, the C2 bank and stage 1's sources return to vss, so the output
+   current flows back through any inductance between vss and the ground of
+   the ports and the supply, into the input loop, and K falls below 1. The
+   sparam runs with an inductor in vss (extracted macro, codes 3, 1, 1 and
+   6) are not kept as a record. No change of the circuit was made: the
+   datasheet's section Operating conditions requires vss joined directly to
+   that ground.
+
+Off bank switches at a large input
+   The drain of an off bank switch is held at vdd through its pull-up and
+   swings with the bank node, so in high gain a strong input at 2.44 GHz
+   drives its drain-source and drain-gate voltages past the sg13_lv rating.
+   The single tones that show it (extracted macro, 1.32 V, code 6 at ff and
+   -40 C, code 3 at tt and 85 C) are not kept as a record. No change of the
+   circuit was made: the datasheet's section Gain modes gives the largest
+   input of each mode.

@@ -125,7 +125,8 @@ corners, and in low gain the transistors' input P1dB is −7.10 / −2.86 dBm
 at tt (2.44 / 5.25 GHz, code 3) and lowest at ff, 1.08 V and 85 C
 (fast_hot_low, code 5) with −9.11 / −5.63 dBm. The assembly record, where
 every row held at every corner with a bond wire of 0.5 nH or 1 nH in series
-with each RF pad, holds for that core alone. On the macro 0.5 nH at each RF
+with each RF pad, holds for that core alone. On the extracted macro
+(codes 3, 1, 1 and 6, sparam runs not kept as a record) 0.5 nH at each RF
 pad takes S11 in the 5.2 GHz band above −7 dB at fast_cold, and 1 nH does
 so at every corner, so the RF pads must be connected at the die.
 The datasheet, doc/datasheet.rst, gives every row at each corner, both gain
@@ -189,8 +190,9 @@ sources return to vss, so vss must reach it with as little inductance as
 the assembly allows; no bench places an impedance in vss. An input above
 the largest one in the rfin row drives the C2 bank's off switches beyond
 the sg13_lv voltage rating, so low gain must be selected above −20 dBm; no
-bench looks at device voltages. The datasheet gives both in its sections
-Operating conditions and Gain modes.
+bench looks at device voltages. Both rest on runs of the extracted macro
+that are not kept as a record; the datasheet's sections Operating
+conditions and Gain modes name their corners and trim codes.
 
 The pins are the macro's, each labelled on metal at an edge of the core in
 the gaps between the spirals: vdd on Metal3 along the lower edge, rfin on
